@@ -1,0 +1,37 @@
+gotsag quiescent current with the load off
+
+.include gotsag_harness.spice
+.include gotsag_load.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vin 1
+vss vss 0 0
+vrefsource refsource 0 1.40
+rref refsource vref 100
+vclock clocksource 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rclock clocksource clkin 50
+vreset rstin 0 pwl(0 0 30n 0 31n {vdd})
+xdut vin vss vout vref clkin rstin written gotsag_harness
+
+vctl ctl 0 0
+vload vout load 0
+xload load vss ctl gotsag_load ibase=0 istep=0
+
+.ic v(vout)=1.40
+.tran 50p 2u
+
+.control
+set num_threads=1
+run
+.endc
+.include gotsag_probe.spice
+.control
+let vout = v(vout)
+let iload = i(vload)
+let ivin = -i(vsupply)
+let ivref = -i(vrefsource)
+set wr_singlescale
+set wr_vecnames
+wrdata iq.txt ivin ivref
+.endc
+.end

@@ -1,0 +1,199 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+SUPPLY = 1.8
+
+
+def ramp(time, start, width, low, high):
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def load_wave(time, rises, falls, low=0.5e-3, high=3.5e-3):
+    load = np.full_like(time, low)
+    for at in rises:
+        load += ramp(time, at, 1e-9, 0, high - low)
+    for at in falls:
+        load -= ramp(time, at, 1e-9, 0, high - low)
+    return load
+
+
+def dip(time, at, depth, fall=10e-9, recover=40e-9):
+    """A triangle that falls `depth` volts in `fall` and comes back in `recover`."""
+    down = np.clip((time - at) / fall, 0, 1) * depth
+    back = np.clip((time - at - fall) / recover, 0, 1) * depth
+    return -(down - back)
+
+
+def pulse(time, start, width):
+    return SUPPLY * ((time >= start) & (time < start + width))
+
+
+def write(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def step_waves(light=1.40, heavy=1.40, depth=0.1, units_fall=0):
+    time = np.arange(0, 2.5e-6, 0.1e-9)
+    load = load_wave(time, [0.6e-6, 1.9e-6], [1.2e-6])
+    vout = np.where(time < 1.9e-6, light, heavy) + dip(time, 0.6e-6, 0.3) + dip(time, 1.9e-6, depth)
+    ndump = np.where((time > 1.905e-6) & (time < 1.93e-6), 12.0, 0.0)
+    ncoarse = np.where(time >= 1.93e-6, 14.0, 2.0)
+    if units_fall:
+        ndump = np.where((time > 1.91e-6) & (time < 1.93e-6), 12.0 - units_fall, ndump)
+    return {"time": time, "vout": vout, "iload": load, "uds": pulse(time, 1.65e-6, 5e-9), "ovs": 0 * time,
+            "ndump": ndump, "ncoarse": ncoarse}
+
+
+def test_edges_find_the_direction_asked():
+    time = np.linspace(0, 10, 1001)
+    wave = np.where((time > 2) & (time < 7), 1.0, 0.0)
+    assert measure.edges(time, wave, 0.5, True) == pytest.approx([2.005], abs=0.01)
+    assert measure.edges(time, wave, 0.5, False) == pytest.approx([7.005], abs=0.01)
+
+
+def test_droop_of_a_known_dip():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    vout = 1.40 + dip(time, 0.5e-6, 0.100)
+    assert measure.droop(time, vout, 0.5e-6, 100e-9, 200e-9) == pytest.approx(0.100, rel=0.01)
+
+
+def test_settling_of_a_known_exponential():
+    time = np.arange(0, 1e-6, 0.05e-9)
+    tau = 20e-9
+    vout = 1.40 - 0.1 * np.exp(-np.clip(time - 0.5e-6, 0, None) / tau) * (time >= 0.5e-6)
+    # 0.1 exp(-t/tau) = 0.025 at t = tau ln 4
+    assert measure.settling(time, vout, 0.5e-6, 0.8e-6, 1e-6) == pytest.approx(tau * np.log(4), rel=0.02)
+
+
+def test_settling_fails_when_still_outside_at_the_end():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    vout = 1.40 + 0.1 * (time > 0.99e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, vout, 0.5e-6, 0.98e-6, 1e-6)
+
+
+def test_step_figures_take_the_last_rise():
+    figures = measure.step_figures(step_waves(depth=0.08), SUPPLY)
+    assert figures["droop_mv"] == pytest.approx(80, rel=0.02)
+    assert figures["idle_events"] == 1
+    assert figures["dump_dropouts"] == 0
+    assert figures["dump_units"] == 12
+    assert figures["iload_light_ma"] == pytest.approx(0.5, rel=0.01)
+    assert figures["iload_heavy_ma"] == pytest.approx(3.5, rel=0.01)
+
+
+@pytest.mark.parametrize("light, heavy, worst", [(1.41, 1.385, 15), (1.395, 1.43, 30)])
+def test_vout_error_is_the_worse_of_both_means(light, heavy, worst):
+    figures = measure.step_figures(step_waves(light, heavy), SUPPLY)
+    assert figures["vout_error_mv"] == pytest.approx(worst, abs=0.5)
+
+
+def test_a_lost_dump_counts_as_a_dropout():
+    assert measure.step_figures(step_waves(units_fall=10), SUPPLY)["dump_dropouts"] == 1
+
+
+def test_search_steps_of_one_unit_are_no_dropout():
+    time = np.arange(0, 400e-9, 0.1e-9)
+    units = 20 - np.floor(time / 20e-9)
+    assert measure.dropouts(time, units, 0, 400e-9) == 0
+    units[(time > 100e-9) & (time < 101e-9)] -= 5
+    assert measure.dropouts(time, units, 0, 400e-9) == 1
+
+
+def test_learn_ratio_and_updates():
+    time = np.arange(0, 4.8e-6, 0.1e-9)
+    rises = [0.1e-6 + 0.6e-6 * index for index in range(8)]
+    falls = [at + 0.3e-6 for at in rises]
+    depths = [0.30, 0.25, 0.2, 0.15, 0.12, 0.11, 0.10, 0.09]
+    vout = 1.40 + sum(dip(time, at, depth) for at, depth in zip(rises, depths))
+    vout += sum(-dip(time, at, 0.04) for at in falls)
+    written = sum(pulse(time, at + 0.2e-6, 20e-9) for at in rises[:7])
+    figures = measure.learn_figures({"time": time, "vout": vout, "iload": load_wave(time, rises, falls), "written": written}, SUPPLY)
+    assert figures["droop_first_mv"] == pytest.approx(300, rel=0.01)
+    assert figures["droop_eighth_mv"] == pytest.approx(90, rel=0.01)
+    assert figures["droop_ratio"] == pytest.approx(0.3, rel=0.02)
+    assert figures["table_updates"] == 7
+    assert figures["release_overshoot_mv"] == pytest.approx(40, rel=0.02)
+
+
+def test_learn_needs_eight_events():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    waves = {"time": time, "vout": 1.4 + 0 * time, "iload": load_wave(time, [0.5e-6], [1e-6]), "written": 0 * time}
+    with pytest.raises(measure.MeasureError):
+        measure.learn_figures(waves, SUPPLY)
+
+
+def test_ripple_and_code_cycle():
+    time = np.arange(0, 2e-6, 0.05e-9)
+    vout = 1.40 + 0.004 * np.sin(2 * np.pi * time / 80e-9)
+    ncoarse = 9 + 0 * time
+    nfine = 3 + np.round(np.sin(2 * np.pi * time / 80e-9))
+    waves = {"time": time, "vout": vout, "iload": 2e-3 + 0 * time, "uds": 0 * time, "ovs": 0 * time, "ncoarse": ncoarse, "nfine": nfine}
+    figures = measure.ripple_figures(waves, SUPPLY)
+    assert figures["ripple_mv"] == pytest.approx(8, rel=0.01)
+    assert figures["cycle_lsb"] == 2
+    assert figures["idle_events"] == 0
+
+
+def test_iq_adds_the_reference_current_either_way():
+    time = np.linspace(0, 2e-6, 2001)
+    for reference in (3e-6, -3e-6):
+        figures = measure.iq_figures({"time": time, "ivin": 100e-6 + 0 * time, "ivref": reference + 0 * time})
+        assert figures["iq_ua"] == pytest.approx(103, rel=1e-6)
+
+
+def test_thresholds_from_a_ramp():
+    time = np.linspace(0, 200e-9, 20001)
+    vref = 1.40 + 0 * time
+    vout = np.where(time < 100e-9, 1.40 - 0.5e6 * time, 1.35 + 1e6 * (time - 100e-9))
+    uds = SUPPLY * (vout < 1.372) * (time < 100e-9)
+    ovs = SUPPLY * (vout > 1.428) * (time > 100e-9)
+    figures = measure.threshold_figures({"time": time, "vout": vout, "vref": vref, "uds": uds, "ovs": ovs}, SUPPLY)
+    assert figures["uds_threshold_mv"] == pytest.approx(28, abs=0.1)
+    assert figures["ovs_threshold_mv"] == pytest.approx(28, abs=0.1)
+    assert figures["uds_in_window"] == 1
+
+
+def test_threshold_outside_the_window():
+    time = np.linspace(0, 200e-9, 20001)
+    vout = np.where(time < 100e-9, 1.40 - 0.6e6 * time, 1.34 + 1e6 * (time - 100e-9))
+    uds = SUPPLY * (vout < 1.345) * (time < 100e-9)
+    ovs = SUPPLY * (vout > 1.42) * (time > 100e-9)
+    figures = measure.threshold_figures({"time": time, "vout": vout, "vref": 1.40 + 0 * time, "uds": uds, "ovs": ovs}, SUPPLY)
+    assert figures["uds_threshold_mv"] == pytest.approx(55, abs=0.1)
+    assert figures["uds_in_window"] == 0
+
+
+def test_startup_half_current():
+    time = np.linspace(0, 20e-6, 20001)
+    current = 20e-6 * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / 1e-6))
+    figures = measure.startup_figures({"time": time, "ibias": current})
+    assert figures["start_us"] == pytest.approx(5 + np.log(2), rel=0.01)
+    assert figures["ibias_ua"] == pytest.approx(20, rel=0.01)
+
+
+def test_read_waves_round_trip(tmp_path):
+    waves = step_waves()
+    write(tmp_path / "step.txt", waves)
+    assert measure.main(["step", "--data", str(tmp_path / "step.txt"), "--vdd", "1.8"]) == 0
+
+
+@pytest.mark.parametrize("case", ["missing.txt", "garbled_step.txt", "short_step.txt", "no_column_step.txt"])
+def test_bad_input_fails(case, capsys):
+    assert measure.main(["step", "--data", str(CASES / case), "--vdd", "1.8"]) == 1
+    assert "error: step:" in capsys.readouterr().err
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write(tmp_path / "step.txt", step_waves())
+    assert measure.main(["step", "--data", str(tmp_path / "step.txt")]) == 1
