@@ -137,9 +137,15 @@ def step_figures(waves, supply):
     heavy = (time[-1] - quiet, time[-1])
     light_mean, heavy_mean = mean_over(time, vout, *light), mean_over(time, vout, *heavy)
     units = waves["ndump"] + waves["ncoarse"]
+    try:
+        settle = 1e9 * settling(time, vout, step_at, *heavy)
+    except MeasureError as error:
+        # an unsettled output has no settling time: nan fails the row and the other figures still stand
+        print(f"note: step: {error}", file=sys.stderr)
+        settle = math.nan
     return {
         "droop_mv": 1e3 * droop(time, vout, step_at, quiet, 200e-9),
-        "settle_ns": 1e9 * settling(time, vout, step_at, *heavy),
+        "settle_ns": settle,
         "vout_error_mv": 1e3 * max(abs(light_mean - VREF), abs(heavy_mean - VREF)),
         "vout_light_v": light_mean,
         "vout_heavy_v": heavy_mean,

@@ -10,15 +10,17 @@ vrefsource refsource 0 1.40
 rref refsource vref 100
 vclock clocksource 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclock clocksource clkin 50
-vreset rstin 0 pwl(0 0 30n 0 31n {vdd})
+vreset rstin 0 pwl(0 0 5n 0 5.1n {vdd})
 xdut vin vss vout vref clkin rstin written gotsag_harness
 
+von on 0 pwl(0 0 50n 0 51n 1)
 vctl ctl 0 0
 vload vout load 0
-xload load vss ctl gotsag_load ibase=2m istep=0
+xload load vss on ctl gotsag_load ibase=2m istep=0
 
 .ic v(vout)=1.40
-.tran 50p 2u
+.option klu
+.tran 1n 2u
 
 .control
 set num_threads=1

@@ -10,16 +10,18 @@ vrefsource refsource 0 1.40
 rref refsource vref 100
 vclock clocksource 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclock clocksource clkin 50
-vreset rstin 0 pwl(0 0 30n 0 31n {vdd})
+vreset rstin 0 pwl(0 0 5n 0 5.1n {vdd})
 xdut vin vss vout vref clkin rstin written gotsag_harness
 
-* load: teach at 0.6 us, release at 1.2 us, measured step at 1.9 us
-vctl ctl 0 pwl(0 0 0.6u 0 0.601u 1 1.2u 1 1.201u 0 1.9u 0 1.901u 1)
+* load: 0.5 mA from 50 ns, teach at 1.0 us, release at 1.4 us, measured step at 2.0 us
+von on 0 pwl(0 0 50n 0 51n 1)
+vctl ctl 0 pwl(0 0 1.0u 0 1.001u 1 1.4u 1 1.401u 0 2.0u 0 2.001u 1)
 vload vout load 0
-xload load vss ctl gotsag_load ibase=0.5m istep=3m
+xload load vss on ctl gotsag_load ibase=0.5m istep=3m
 
 .ic v(vout)=1.40
-.tran 50p 2.5u
+.option klu
+.tran 1n 2.4u
 
 .control
 set num_threads=1

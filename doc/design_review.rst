@@ -88,7 +88,8 @@ Second review
 -------------
 
 A second reading of the plan found four cases in the controller's sequences. The controller was changed for
-each before it was written.
+each before it was written, and each case is a directed test of the controller (``tb/gotsag_ctrl_cases.sv``,
+run by ``make test``).
 
 .. list-table::
    :header-rows: 1
@@ -105,24 +106,80 @@ each before it was written.
      - high
      - The dump count moves into the main code one edge after the capture, so the search can lower it like any
        other part of the code, and the reward counts that move.
-     - ``learn``; the controller bench (pending)
+     - controller case ``oversized_dump_state1``; the same case in state 0 is a listed miss, since state 0 no
+       longer dumps
    * - 12
      - A second load step while a reward window was open got no dump, and the clocked search alone let VOUT droop
        far past 150 mV.
      - high
      - After the hand-over the quantizer is cleared and re-armed inside the window, so a new undershoot fires the
        dump again and opens a new event.
-     - the controller bench (pending); a step-in-window bench is not built yet (pending)
+     - controller case ``step_in_window``; a transistor bench of the case is not built yet (pending)
    * - 13
      - The restore on load release depended on the error latch at the last falling edge, which refused it about half
        of the time and cancelled it within a clock otherwise.
      - high
      - The restore is accepted if the error latch showed VOUT below VREF at any of the last 32 falling edges, and is
        held through two synchronised stages until the main code has been loaded.
-     - ``learn`` prints ``release_overshoot_mv``
+     - controller case ``release_restore`` (both phases of err); ``learn`` prints ``release_overshoot_mv``
    * - 14
      - After the hand-over a stale flash code, with ready still high, could fire a second full dump.
      - high
      - The quantizer clear stays asserted until the synchronised ready is low, and only then is the combinational
        dump path enabled again.
-     - ``step`` (``dump_dropouts`` and settling); the controller bench (pending)
+     - controller case ``stale_ready``; ``step`` prints ``dump_dropouts``
+
+Changes found in simulation
+---------------------------
+
+The first whole-circuit runs showed faults in the controller's sequences that the reviews had not covered. The
+controller was changed as below. These changes alter the architecture, so they wait for the same review as the
+plan; that review is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At power-up the main code starts at zero, VOUT falls and UDS rises while reset still holds qclr high. The
+       strobe is edge-triggered, so no capture follows, and the idle search alone cannot catch up.
+     - high
+     - A held UDS that no capture took, or a held OVS with no accepted restore, starts a search episode.
+     - ``step`` and ``ripple`` start from a zero code
+   * - 16
+     - Coarse steps on a held detector made VOUT a bang-bang double integrator with a two-clock delay: 475 mV peak
+       to peak at 2 mA, tt.
+     - high
+     - The search jumps to the mean of its start code and the code at the first reversal of err, goes on in fine
+       steps, and ends on the mean of the two reversal codes.
+     - ``ripple`` and ``loop_stability`` rows
+   * - 17
+     - Filling every untrained entry gave state 0 the value of a 3 mA step, so a slow droop at 0.5 mA fired 12 dump
+       units and drove VOUT to 1.58 V.
+     - high
+     - Only the two untrained neighbours are filled, and state 0 neither dumps nor learns.
+     - ``step`` at VIN 1.98 V (``light_ripple_mv``, ``idle_events``)
+   * - 18
+     - After an accepted restore the charge left by the release holds OVS high, and a coarse step-down wound the
+       code far below the load.
+     - medium
+     - While OVS stays high after a restore, the code sinks in fine steps and returns to the restored code when OVS
+       falls.
+     - ``learn`` prints ``release_overshoot_mv``
+   * - 19
+     - A slow droop (state 0) that the quantizer caught inside the window of a load step closed that window with no
+       table write, so the first step at tt taught nothing.
+     - high
+     - A state-0 capture inside a window only clears the quantizer.
+     - ``step`` (``dump_units`` of the measured step)
+   * - 20
+     - After a deep droop the array gives much more current than at VREF, so the mean at the first reversal falls
+       short of the load's code, VOUT reverses at once, and the second reversal locked in that short code.
+     - medium
+     - A reversal within two clocks of the jump restarts the bracket in half coarse units.
+     - ``step`` (``dump_units``), ``learn``

@@ -35,7 +35,7 @@ endmodule
 
 module gotsag_ctrl_cases;
 
-  localparam logic [63:0] OVERSIZED_TABLE = 64'h00000000_0000002b;
+  localparam logic [63:0] OVERSIZED_TABLE = 64'h00000000_00002b2b;
   localparam logic [63:0] TRAINED_TABLE   = 64'h78685848_38281810;
 
   function automatic int table_units(logic [63:0] table_value, int state);
@@ -182,10 +182,10 @@ module gotsag_ctrl_cases;
   endtask
 
   // oversized dump from a main code at zero
-  task automatic oversized_dump_case;
+  task automatic oversized_dump_case(string name, int state);
     string setup = "";
     string reason = "";
-    int    units = table_units(OVERSIZED_TABLE, 0);
+    int    units = table_units(OVERSIZED_TABLE, state);
     int    peak, previous, steps;
     bit    rose = 1'b0;
 
@@ -201,7 +201,7 @@ module gotsag_ctrl_cases;
     if (oversized.code != 0)
       setup = $sformatf("main code %0d before the event, not 0", oversized.code);
 
-    fire(7'b0000000);
+    fire(7'((1 << state) - 1));
     #3;
     if ($countones(oversized_dump) != units && setup == "")
       setup = $sformatf("dump %0d units at 3 ns, expected %0d", $countones(oversized_dump), units);
@@ -232,9 +232,9 @@ module gotsag_ctrl_cases;
       reason = "units turned on rose inside the window";
     else if (previous >= peak)
       reason = $sformatf("units turned on stayed at %0d through the window", previous);
-    else if (oversized.entry[0] >= 8'd43)
-      reason = $sformatf("entry 0 is %0d after the window, not below 43", oversized.entry[0]);
-    report("oversized_dump", reason);
+    else if (oversized.entry[state] >= 8'd43)
+      reason = $sformatf("entry %0d is %0d after the window, not below 43", state, oversized.entry[state]);
+    report(name, reason);
   endtask
 
   // second undershoot about 100 ns after the window opened
@@ -423,7 +423,8 @@ module gotsag_ctrl_cases;
   endtask
 
   initial begin
-    oversized_dump_case;
+    oversized_dump_case("oversized_dump", 0);
+    oversized_dump_case("oversized_dump_state1", 1);
     step_in_window_case;
     release_restore_case;
     stale_ready_case;

@@ -97,6 +97,14 @@ def test_vout_error_is_the_worse_of_both_means(light, heavy, worst):
     assert figures["vout_error_mv"] == pytest.approx(worst, abs=0.5)
 
 
+def test_unsettled_step_has_no_settling_time():
+    waves = step_waves()
+    waves["vout"] = waves["vout"] + 0.05 * (waves["time"] > 2.45e-6)
+    figures = measure.step_figures(waves, SUPPLY)
+    assert np.isnan(figures["settle_ns"])
+    assert figures["droop_mv"] == pytest.approx(100, rel=0.02)
+
+
 def test_a_lost_dump_counts_as_a_dropout():
     assert measure.step_figures(step_waves(units_fall=10), SUPPLY)["dump_dropouts"] == 1
 
