@@ -31,7 +31,7 @@ run
 .control
 let vout = v(vout)
 let iload = i(vload)
-let written = v(xdut.written)
+let written = v(written)
 set wr_singlescale
 set wr_vecnames
 wrdata learn.txt vout iload written

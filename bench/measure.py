@@ -64,10 +64,19 @@ def edges(time, values, level, rising=True):
     return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
 
 
-def load_steps(time, load, low, high):
-    """Rising and falling crossings of the load current through the middle of its two levels."""
+def load_steps(time, load, low, high, gap=100e-9):
+    """Rising and falling crossings of the load current through the middle of its two levels.
+
+    The sink leaves saturation when VOUT collapses, so its current can dip through the middle and back within a
+    step. A fall followed by a rise within `gap` is such a dip, not a release and a new step."""
     middle = (low + high) / 2
-    return edges(time, load, middle, True), edges(time, load, middle, False)
+    rises, falls = list(edges(time, load, middle, True)), list(edges(time, load, middle, False))
+    for fall in list(falls):
+        later = [rise for rise in rises if 0 < rise - fall < gap]
+        if later:
+            falls.remove(fall)
+            rises.remove(later[0])
+    return np.array(rises), np.array(falls)
 
 
 def count_pulses(time, logic, supply, start, stop):

@@ -172,11 +172,12 @@ plan; that review is on the pending list.
        falls.
      - ``learn`` prints ``release_overshoot_mv``
    * - 19
-     - A slow droop (state 0) that the quantizer caught inside the window of a load step closed that window with no
-       table write, so the first step at tt taught nothing.
+     - A new capture inside the window of a load step (a slow droop, or a second droop after a short jump) closed
+       that window with no table write, so the first step at tt taught nothing.
      - high
-     - A state-0 capture inside a window only clears the quantizer.
-     - ``step`` (``dump_units`` of the measured step)
+     - A state-0 capture inside a window only clears the quantizer. A capture in any other state still closes the
+       window with no write; this stays open.
+     - ``step`` (``dump_units`` of the measured step); open on the pending list
    * - 20
      - After a deep droop the array gives much more current than at VREF, so the mean at the first reversal falls
        short of the load's code, VOUT reverses at once, and the second reversal locked in that short code.

@@ -43,12 +43,17 @@ reversal of err, to the mean of the code it started from and the code at the rev
 A held OVS after an accepted restore no longer starts a coarse search: the code sinks in fine steps while OVS is held
 and returns to the restored code as soon as OVS falls.
 
-Load step taught nothing
-------------------------
+Load step taught nothing (open)
+-------------------------------
 
-In a step run at tt the measured step fired no dump units. A slow droop caught by the quantizer in the middle of the
-first step's reward window had opened a new event in state 0, which closed the step's window without a table
-write. A state-0 capture inside a window now only clears the quantizer.
+In the step runs the measured step fires no dump units at any corner. A run at tt with the quantizer and
+controller signals saved showed why. The first step from the empty table was captured, and its coarse search
+brought VOUT back, but the jump to the mean at the first reversal fell short of the load, VOUT fell through the UDS
+threshold again, and the quantizer caught a new event in state 1. A capture inside an open window closes that
+window with no table write, so the step's entry stayed empty. A slow droop (state 0) inside a window already only
+clears the quantizer. Writing the old entry at any other capture inside a window, with the code found there, was
+tried once and made the tt step at VIN 1.62 V worse (VOUT at 3.5 mA fell to 0.39 V), so it was not kept. The fault
+stays open.
 
 Whole-circuit transient too slow
 --------------------------------

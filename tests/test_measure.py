@@ -133,6 +133,15 @@ def test_learn_ratio_and_updates():
     assert figures["release_overshoot_mv"] == pytest.approx(40, rel=0.02)
 
 
+def test_a_load_dip_within_a_step_is_no_new_step():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    load = load_wave(time, [0.5e-6], [1.5e-6])
+    load[(time > 0.6e-6) & (time < 0.65e-6)] = 1.0e-3
+    rises, falls = measure.load_steps(time, load, 0.5e-3, 3.5e-3)
+    assert len(rises) == 1 and len(falls) == 1
+    assert falls[0] == pytest.approx(1.5005e-6, abs=1e-9)
+
+
 def test_learn_needs_eight_events():
     time = np.arange(0, 2e-6, 0.1e-9)
     waves = {"time": time, "vout": 1.4 + 0 * time, "iload": load_wave(time, [0.5e-6], [1e-6]), "written": 0 * time}

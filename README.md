@@ -41,12 +41,19 @@ pending list, `signoff/pending`, with their reason.
 
 | Figure | Limit | Value | Run, corner, netlist |
 |---|---|---|---|
-| step.vout_error_mv | 25 mV | see `doc/results.rst` | step, tt, VIN 1.62 and 1.98 V, schematic |
-| step.droop_mv | 150 mV | see `doc/results.rst` | step, tt, VIN 1.62 V, schematic |
+| step.vout_error_mv | 25 mV | 142.3 mV at VIN 1.62 V, 405.8 mV at 1.98 V (missed) | step, tt, schematic |
+| step.droop_mv | 150 mV | 323.8 mV (missed) | step, tt, VIN 1.62 V, schematic |
+| step.settle_ns | 150 ns | no value, VOUT unsettled at the end (missed) | step, tt, VIN 1.62 V, schematic |
+| learn.droop_ratio | 0.6 | 0.364, 7 table updates | learn, tt, schematic |
+| ripple.ripple_mv | 30 mV | 86.6 mV (missed) | ripple, tt, schematic |
+| ripple.cycle_lsb | 4 LSB | 10 LSB (missed) | ripple, tt, schematic |
+| threshold.uds_in_window | 0.99 | 1.00 of 200 samples | threshold, ss_cold, schematic with mismatch |
 | iq.iq_ua | 200 uA | 86.0 uA | iq, tt, schematic |
 | startup.start_us | 15 us | 9.85 us | startup, tt, schematic |
 
-`doc/results.rst` holds the full table of the last recorded runs and the CPU time of each bench.
+The Results document (`doc/results.rst`) holds every corner of the recorded run and the CPU time of each bench.
+The first cut regulates at 2 mA at ss_cold and passes its threshold, quiescent-current and start-up rows, but the
+learned dump does not fire in the transistor step runs yet, and the light load is not regulated at VIN 1.98 V.
 
 ## Use
 
