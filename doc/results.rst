@@ -1,11 +1,11 @@
 Results
 =======
 
-Every figure here comes from one run of ``signoff run signoff/gotsag.toml`` on the transistor-level schematic,
-with estimated wire loads and the controller's RTL in the loop through ngspice's d_cosim (a Verilator library
-built by ``make cosim``). No block is drawn yet, so no figure comes from an extracted layout, and the model is
-not built yet. The table was typed in from ``build/signoff/gotsag/spec/values.csv`` and the benches' own output
-of that run.
+Every figure here comes from one run of ``signoff run signoff/gotsag.toml`` (the ``make test`` of a clean clone,
+17.8 min on eight cores) on the transistor-level schematic, with estimated wire loads and the controller's RTL in
+the loop through ngspice's d_cosim (a Verilator library built by ``make cosim``). No block is drawn yet, so no
+figure comes from an extracted layout, and the model is not built yet. The tables were typed in from
+``build/signoff/gotsag/spec/values.csv`` and the benches' own output of that run.
 
 Rows
 ----
@@ -80,9 +80,7 @@ Rows
      - 7.89
      - met
 
-The learning figure comes from a later run of the learn bench alone (``signoff sim signoff/gotsag.toml learn
---corner tt``) with the same circuit and controller, after the whole run had stopped at a fault of the bench's own
-probe. The eight droops were 1196, 774, 518, 436, 433, 438, 438 and 436 mV, with 7 table writes, and the worst
+In the learn bench the eight droops were 1196, 774, 518, 436, 433, 438, 438 and 436 mV, with 7 table writes, and the worst
 overshoot on release was 350 mV.
 
 The 200 threshold samples at ss_cold put the UDS threshold at 21.1 mV below VREF on average, with a standard
@@ -166,22 +164,22 @@ idle core. Netlist expansion takes about 36 s of every whole-circuit run.
      - Measured
    * - step (each corner and VIN)
      - 4 min
-     - 7.2 to 7.6 min
+     - 7.8 to 8.3 min
    * - learn
      - 8 min
-     - 16.0 min
+     - 17.4 min
    * - ripple (each corner)
      - 3 min
-     - 5.8 to 6.9 min
+     - 6.2 to 7.2 min
    * - iq
      - 2 min
-     - 3.9 min
+     - 4.1 min
    * - startup (each corner)
      - 1 min
      - 0.3 to 0.4 min
    * - threshold (each sample)
      - 5 s
-     - about 6 s
+     - 5.2 to 10.9 s, 7.6 s on average
    * - whole run
      - 30 min for CI
-     - 16.0 min
+     - 17.8 min

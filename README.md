@@ -34,10 +34,10 @@ still had to make and adds it to the table entry, so the next event of the same 
 
 ## Results
 
-Every figure below comes from a transistor-level schematic run with `signoff sim signoff/gotsag.toml BENCH
---corner CORNER`, with the controller's RTL in the loop through ngspice's d_cosim. No block is drawn yet, so no
-figure comes from an extracted layout, and the model is not built yet. Figures that miss their limit stand on the
-pending list, `signoff/pending`, with their reason.
+Every figure below comes from the transistor-level schematic, with the controller's RTL in the loop through
+ngspice's d_cosim, in one whole `signoff run signoff/gotsag.toml` of a clean clone. No block is drawn yet, so no figure comes from an extracted layout,
+and the model is not built yet. Figures that miss their limit stand on the pending list, `signoff/pending`, with
+their reason.
 
 | Figure | Limit | Value | Run, corner, netlist |
 |---|---|---|---|
@@ -52,7 +52,7 @@ pending list, `signoff/pending`, with their reason.
 | startup.start_us | 15 us | 9.85 us | startup, tt, schematic |
 
 The Results document (`doc/results.rst`) holds every corner of the recorded run and the CPU time of each bench.
-The first cut regulates at 2 mA at ss_cold and passes its threshold, quiescent-current and start-up rows, but the
+The first cut regulates at 2 mA at ss_cold and meets its learning, threshold, quiescent-current and start-up rows, but the
 learned dump does not fire in the transistor step runs yet, and the light load is not regulated at VIN 1.98 V.
 
 ## Use
