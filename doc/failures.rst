@@ -22,8 +22,9 @@ code over 43 fine LSBs. Every coarse step (a whole unit a clock while a synchron
 the two or three clocks of synchroniser delay after VOUT had turned, and VOUT, a double integrator of the code through
 200 pF, kept swinging through both detector thresholds. Halving the step at every reversal of err did not help: the
 code at a reversal of a bang-bang loop on an integrating plant sits as far from the load's code as before, whatever
-the step. The search was rebuilt on the mean of two reversal codes (see below), after which the same bench gave
-19.7 mV and 2 LSB at tt.
+the step. The search was rebuilt on the mean of two reversal codes (see below). One intermediate version gave 19.7 mV
+and 2 LSB at tt in a ripple run of its own; the committed controller gives 86.6 mV and 10 LSB at tt and 8.1 mV and
+5 LSB at ss_cold in the clean-clone run, so the ripple and loop-stability rows stay open.
 
 Fill of every untrained entry
 -----------------------------
