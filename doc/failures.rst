@@ -72,15 +72,16 @@ The first flash latch had a 2 um tail and a 2 um by 0.3 um input pair, and its t
 size. The internal nodes collapsed before the input pair had built an imbalance, and the latch decided wrongly with
 15 mV of input. The tail was cut to 1 um, the pair was made 3 um by 0.2 um, and each output drives an identical
 inverter. The latch then decides correctly from 3 mV, at the cost of a slower ready (0.45 ns at tt against the
-0.3 ns budget).
+0.3 ns budget, in block runs of the quantizer alone, schematic).
 
 Detector speed against its threshold
 ------------------------------------
 
 With balanced sizing the comparators took 1.2 to 1.3 ns past threshold at tt on a 15 mV/ns ramp, against a 1.0 ns
-budget. The first-stage node was made lighter and the second-stage PMOS three times stronger than its pull-down,
+budget (block runs, schematic). The first-stage node was made lighter and the second-stage PMOS three times stronger than its pull-down,
 which gives 0.96 ns at tt and 1.13 ns at ss_cold, but makes each comparator trip about 6 mV early at tt and ss_cold
-and about 14 mV early at ff_hot. The UDS threshold stays inside its 25 mV window.
+and about 14 mV early at ff_hot (block runs of the detector alone, schematic). The UDS threshold stays inside its
+25 mV window in all 200 mismatch samples of the threshold bench at ss_cold.
 
 Controller library would not build
 ----------------------------------
