@@ -15,15 +15,21 @@ module gotsag_ctrl #(
   output logic        written
 );
 
-  localparam int          ENTRIES      = 8;
-  localparam logic [10:0] CODE_MAX     = 11'd1600;
-  localparam logic [10:0] COARSE_STEP  = 11'd64;
-  localparam logic [10:0] FINE_STEP    = 11'd8;
-  localparam logic [5:0]  ERR_QUIET    = 6'd32;
-  localparam logic [4:0]  SEARCH_STEPS = 5'd16;
+  localparam int          STATES            = 8;
+  localparam logic [10:0] CODE_MAX          = 11'd1600;
+  localparam logic [10:0] COARSE_STEP       = 11'd64;
+  localparam logic [10:0] FINE_STEP         = 11'd8;
+  localparam logic [10:0] CLIMB_MAX         = 11'd256;
+  localparam logic [10:0] REWARD_STEP       = 11'd32;
+  localparam logic [4:0]  WINDOW_CLOCKS     = 5'd31;
+  localparam logic [4:0]  REGULATING_CLOCKS = 5'd8;
+  localparam logic [10:0] PROPORTIONAL      = 11'd4;
+
+  typedef enum logic [1:0] {IDLE, CAPTURE, WINDOW, RELEASE} mode_t;
+  typedef enum logic [1:0] {CLIMB, DESCEND, REFINE} phase_t;
 
   function automatic logic [5:0] entry_units(input logic [7:0] value);
-    return 6'(({1'b0, value} + 9'd4) >> 3);
+    return 6'((9'(value) + 9'd4) >> 3);
   endfunction
 
   function automatic logic [31:0] entry_vector(input logic [7:0] value);
@@ -31,6 +37,20 @@ module gotsag_ctrl #(
     for (int i = 0; i < 32; i++)
       vector[i] = 6'(i) < entry_units(value);
     return vector;
+  endfunction
+
+  function automatic logic [10:0] code_add(input logic [10:0] code, input logic [10:0] step);
+    logic [11:0] sum;
+    sum = {1'b0, code} + {1'b0, step};
+    return (sum > {1'b0, CODE_MAX}) ? CODE_MAX : sum[10:0];
+  endfunction
+
+  function automatic logic [10:0] code_sub(input logic [10:0] code, input logic [10:0] step);
+    return (code > step) ? code - step : '0;
+  endfunction
+
+  function automatic logic [10:0] code_mean(input logic [10:0] first, input logic [10:0] second);
+    return 11'(({1'b0, first} + {1'b0, second}) >> 1);
   endfunction
 
   // reset synchroniser
@@ -55,48 +75,44 @@ module gotsag_ctrl #(
 
   assign {uds_s, ovs_s, ready_s} = sync_out;
 
-  // main state
+  // registers
+  mode_t       mode;
   logic [10:0] code;
   logic [2:0]  accumulator;
   logic        armed;
-  logic [5:0]  err_quiet;
-  logic [1:0]  ovs_run, uds_run;
-  logic        restore_q1, restore_q2;
-  logic        pre_valid, restored;
-  logic        reflect;
-  logic [10:0] reflect_code;
+  logic [4:0]  err_age;
+  logic [3:0]  err_run;
+  logic        err_last;
+  logic        regulating;
+  logic [1:0]  phase;
+  logic [10:0] step;
+  logic [1:0]  fine_reversals;
+  logic [4:0]  window_clocks;
+  logic        direction;
+  logic [1:0]  uds_held, ovs_held;
+  logic [1:0]  ovs_quiet;
+  logic [2:0]  ovs_long;
+  logic [2:0]  hold_off;
+  logic        rewarded, began_dumped;
+  logic [10:0] mark;
+  logic        marked;
+  logic        drained;
 
-  // search, shared by the reward window and idle episodes
-  logic        search, search_reversed, search_dir;
-  logic [10:0] search_mark, search_start;
-  logic [4:0]  search_steps;
-  logic [1:0]  search_since;
-  logic [1:0]  search_shift;
+  logic [2:0]  event_state;
+  logic [31:0] dump_reg;
+  logic [10:0] code_pre, code_restore;
+  logic        pre_valid;
 
-  // event state, clocked only while capturing or in the window
-  logic [2:0]          event_state;
-  logic [5:0]          event_units;
-  logic [31:0]         dump_reg;
-  logic [10:0]         code_pre;
-  logic                handover;
-  logic                window_open;
-  logic [15:0]         table_writes /* verilator public_flat_rd */;
-
-  // table
-  logic [ENTRIES-1:0][7:0]  entry;
-  logic [ENTRIES-1:0][31:0] dump_vector;
-  logic [ENTRIES-1:0]       trained;
-  logic [ENTRIES-1:0]       entry_write;
-  logic [7:0]               entry_next;
+  logic [STATES-1:0][7:0]  entry;
+  logic [STATES-1:0][31:0] dump_vector;
+  logic [STATES-1:0]       trained;
 
   // bubble correction and state decode
-  logic [8:0] q_padded;
-  logic [6:0] q_corrected;
-  logic [8:0] q_corrected_padded;
-  logic [7:0] state_onehot;
-  logic [2:0] state_now;
-  logic [31:0] state_vector;
-  logic        comb_enable;
+  logic [8:0]        q_padded, q_corrected_padded;
+  logic [6:0]        q_corrected;
+  logic [STATES-1:0] state_onehot;
+  logic [2:0]        state_now;
+  logic [31:0]       state_vector;
 
   assign q_padded = {1'b0, q, 1'b1};
 
@@ -107,76 +123,117 @@ module gotsag_ctrl #(
 
   assign q_corrected_padded = {1'b0, q_corrected, 1'b1};
 
-  // the one-hot is taken from the edge of the corrected code, one gate level
-  // instead of a popcount decode. It equals the popcount state whenever the
-  // corrected code is a thermometer code, which a single bubble always gives.
+  // one-hot from the top edge of the corrected thermometer, one gate level
   always_comb
-    for (int k = 0; k < ENTRIES; k++)
+    for (int k = 0; k < STATES; k++)
       state_onehot[k] = q_corrected_padded[k] & ~q_corrected_padded[k+1];
 
   always_comb begin
     state_now = '0;
-    for (int k = 0; k < 7; k++)
-      state_now = state_now + 3'(q_corrected[k]);
+    for (int k = 0; k < STATES; k++)
+      if (state_onehot[k]) state_now = 3'(k);
   end
 
-  // combinational dump path; state 0 is a slow droop and dumps nothing
+  // event path, no clock edge: state 0 is a slow droop and dumps nothing
   always_comb begin
     state_vector = '0;
-    for (int k = 1; k < ENTRIES; k++)
+    for (int k = 1; k < STATES; k++)
       state_vector = state_vector | ({32{state_onehot[k]}} & dump_vector[k]);
   end
 
-  assign comb_enable = armed & ready;
-  assign dump        = ({32{comb_enable}} & state_vector) | dump_reg;
+  assign dump = ({32{armed & ready}} & state_vector) | dump_reg;
 
-  // capture and hand-over
-  logic        capture, quiet_capture, event_enable;
-  logic [11:0] handover_sum;
-  logic [10:0] code_handover;
+  // mode changes
+  logic strobed, absorbed, capture, missed, window_start, window_end, release_start, release_end;
+  logic dumped, window_release, release_halve;
 
-  // a slow droop (state 0) inside a window only clears the quantizer, so that
-  // it cannot cut the window of the load step short
-  assign quiet_capture = armed & ready_s & ~handover & window_open & (state_now == '0);
-  assign capture       = armed & ready_s & ~handover & ~quiet_capture;
-  assign event_enable  = capture | handover | window_open;
-  assign handover_sum  = {1'b0, code} + {event_units, 6'b0};
-  assign code_handover = (handover_sum > {1'b0, CODE_MAX}) ? CODE_MAX : handover_sum[10:0];
+  // A UDS that rose while qclr was high never strobes, as at power-up. Held
+  // for two clocks in idle it opens a state-0 window at once.
+  assign missed        = mode == IDLE && armed && !ready_s && uds_s && uds_held != '0;
+  assign strobed       = armed & ready_s;
+  assign absorbed      = strobed && mode == WINDOW && entry_units(entry[state_now]) == '0;
+  assign capture       = strobed && !absorbed;
+  assign window_start  = mode == CAPTURE;
+  // A rising OVS while regulating, after a load step, is its release. An OVS
+  // held for five clocks with no such step behind it means a code left above
+  // the load, and the code falls by a quarter; a code left low is caught by
+  // the next undershoot.
+  assign release_start = mode == IDLE && !capture && !ready_s && ovs_s
+                       && ((regulating && pre_valid) || ovs_long == 3'd4);
+  assign release_end   = mode == RELEASE && !capture && (uds_s || ovs_quiet == 2'd2);
 
-  // Search. It steps towards err, in coarse units from an empty dump or a
-  // held detector, else in fine LSBs. The step overshoots the load's code by
-  // about as much as it began short of it, so at the first reversal of err
-  // the code jumps to the mean of the start and reversal codes and goes on in
-  // fine steps. That also keeps VOUT off VIN at low supply, where an
-  // overshoot starves the array and would wind the search far past the load.
-  // The second reversal ends the search on the mean of the last two codes.
-  // err is up to a clock late, so VOUT has gone on past VREF by then: the
-  // code first mirrors that clock at the far side of the mean, then settles.
-  logic        reversal, coarse_again, settled, search_end;
-  logic [1:0]  shift_next;
-  logic [10:0] step, code_step, search_mean, code_final;
-  logic [11:0] code_up, mean_sum;
+  // Once the search refines, a held OVS is a load release: the window closes
+  // and the code before the event comes back. The refined code of a window
+  // that began without a dump is still written, since the search had found
+  // the load's code by then.
+  assign dumped         = event_state != '0 && entry_units(entry[event_state]) != '0;
+  assign window_release = mode == WINDOW && !capture && ((dumped && trained[event_state]) || rewarded
+                                                          || (!began_dumped && step <= REWARD_STEP))
+                        && ovs_held == 2'd2 && pre_valid && hold_off == '0;
 
-  assign reversal     = search_steps != '0 && err != search_dir;
-  assign coarse_again = search && !search_reversed && search_shift == 2'd3 && search_steps >= 5'd2
-                      && ((uds_s && err) || (ovs_s && !err));
-  // A reversal within two clocks of the jump means that the mean fell short:
-  // the search then goes on in half coarse units from there.
-  logic bounce;
+  // In a release an OVS that comes back and is held after the drain has ended
+  // means that the restored code is still above the load, and the code halves.
+  assign release_halve = mode == RELEASE && !capture && ovs_held == 2'd2 && hold_off == '0 && drained;
 
-  assign bounce       = reversal && search_reversed && search_since != 2'd3;
-  assign shift_next   = bounce ? 2'd1 : reversal ? 2'd3 : coarse_again ? (window_open ? 2'd0 : 2'd2) : search_shift;
-  assign step         = COARSE_STEP >> shift_next;
-  assign code_up      = {1'b0, code} + {1'b0, step};
-  assign code_step    = err ? ((code_up > {1'b0, CODE_MAX}) ? CODE_MAX : code_up[10:0])
-                            : ((code > step) ? code - step : '0);
-  assign mean_sum     = {1'b0, search_reversed ? search_mark : search_start} + {1'b0, code};
-  assign search_mean  = 11'(mean_sum >> 1);
-  assign settled      = search && reversal && search_reversed && !bounce;
-  assign search_end   = search && (settled || search_steps == SEARCH_STEPS);
-  assign code_final   = (reversal && !bounce) ? search_mean : code_step;
+  // Window search. The code moves towards err, one fine LSB a clock after a
+  // dump, or without one from the state's units a clock, doubling up to four
+  // units until err first reverses. Each reversal halves the step. From the
+  // second one on the code also jumps to the mean of this reversal's code and
+  // the last one's: on an integrating plant (high VIN, light load) the codes
+  // at two crossings of VREF by a ramping code lie symmetric about the load's
+  // code, and where VOUT follows the code within a clock both lie near it. A
+  // held UDS means a droop that no strobe caught, and the climb starts again.
+  logic        reversal, climb_again, slow_done;
+  logic [1:0]  phase_next;
+  logic [10:0] step_next, code_searched;
 
-  // reward
+  assign reversal    = window_clocks != '0 && err != direction && hold_off == '0;
+  assign climb_again = uds_held == 2'd2 && err && hold_off == '0 && step < COARSE_STEP;
+
+  // over an entry filled from a neighbour a held OVS speeds the search down
+  logic descend_fast;
+
+  assign descend_fast = began_dumped && !trained[event_state] && ovs_held == 2'd2 && !err && hold_off == '0;
+
+  // A slow droop (state 0) is a change of less than a unit, so its climb starts
+  // at one fine LSB and doubles up to a unit a clock while the synchronised
+  // UDS is high. Once it falls the two steps of synchroniser lag are taken
+  // back and idle takes over.
+  assign slow_done   = event_state == '0 && !(uds_s && err);
+
+  always_comb begin
+    phase_next    = phase;
+    step_next     = step;
+    code_searched = err ? code_add(code, step) : code_sub(code, step);
+    if (slow_done) begin
+      code_searched = code_mean(code_pre, code) > code_add(code_pre, FINE_STEP) ? code_mean(code_pre, code)
+                    : code_add(code_pre, FINE_STEP);
+    end else if (climb_again) begin
+      step_next     = COARSE_STEP;
+      code_searched = code_add(code, COARSE_STEP);
+    end else if (descend_fast) begin
+      step_next     = step >= CLIMB_MAX ? CLIMB_MAX : step << 1;
+      code_searched = code_sub(code, step_next);
+    end else if (reversal && marked) begin
+      phase_next    = REFINE;
+      step_next     = step > 11'd1 ? step >> 1 : step;
+      code_searched = code_mean(mark, code);
+    end else if (reversal && step > 11'd1) begin
+      phase_next    = REFINE;
+      step_next     = step >> 1;
+      code_searched = err ? code_add(code, step >> 1) : code_sub(code, step >> 1);
+    end else if (phase == CLIMB && err && step < (event_state == '0 ? COARSE_STEP : CLIMB_MAX)) begin
+      step_next     = step << 1;
+    end
+  end
+
+  // a window that learns nothing (state 0) ends when UDS falls
+  assign window_end    = mode == WINDOW && !capture && !window_release
+                       && ((reversal && step <= FINE_STEP && fine_reversals == 2'd1)
+                           || slow_done
+                           || window_clocks == WINDOW_CLOCKS - 5'd1);
+
+  // reward, in fine LSBs
   logic signed [12:0] target_wide;
   logic [7:0]         target, entry_old, entry_new;
   logic signed [9:0]  difference;
@@ -184,42 +241,55 @@ module gotsag_ctrl #(
   logic [7:0]         half_step;
   logic               table_write;
 
-  // what the dump supplied plus the net move of the window, in fine LSBs
-  assign target_wide = ($signed({2'b0, code_final}) - $signed({2'b0, code_pre}) + 13'sd4) >>> 3;
-  assign target      = target_wide < 0   ? 8'd0
-                     : target_wide > 255 ? 8'd255 : target_wide[7:0];
+  logic [10:0] code_found;
 
-  assign entry_old  = entry[event_state];
-  assign difference = $signed({2'b0, target}) - $signed({2'b0, entry_old});
-  assign distance   = difference < 0 ? 9'(-difference) : 9'(difference);
-  assign half_step  = 8'((distance + 9'd1) >> 1);
+  assign code_found  = window_release ? code : code_searched;
+  assign target_wide = ($signed({2'b0, code_found}) - $signed({2'b0, code_pre}) + 13'sd4) >>> 3;
+  assign target      = target_wide < 0 ? 8'd0 : target_wide > 255 ? 8'd255 : target_wide[7:0];
+  assign entry_old   = entry[event_state];
+  assign difference  = $signed({2'b0, target}) - $signed({2'b0, entry_old});
+  assign distance    = difference < 0 ? 9'(-difference) : 9'(difference);
+  assign half_step   = 8'((distance + 9'd1) >> 1);
 
   always_comb
-    if (distance >= 9'd8)      entry_new = target;
-    else if (difference > 0)   entry_new = entry_old + half_step;
-    else                       entry_new = entry_old - half_step;
+    if (!trained[event_state] || distance >= 9'd8) entry_new = target;
+    else if (difference > 0)                       entry_new = entry_old + half_step;
+    else                                           entry_new = entry_old - half_step;
 
-  assign table_write = window_open & ~handover & ~capture & search_end;
-  assign entry_next  = entry_new;
+  // The dump needs the entry within half a unit, so the reward is written at
+  // the first reversal at half a unit or finer, and the search goes on.
+  assign table_write = mode == WINDOW && !capture && !window_release && event_state != '0 && !rewarded
+                     && ((reversal && step_next <= REWARD_STEP && !began_dumped) || window_end);
 
-  // Untrained neighbours take the learned value too, so a step whose slope
-  // lands near a flash tap finds a usable entry on either side. State 0 keeps
-  // its preload.
+  // neighbours that were never trained take the target scaled by their slope
+  logic [STATES-1:0]       entry_write;
+  logic [STATES-1:0][7:0]  entry_next;
+
+  function automatic logic [7:0] scaled(input logic [7:0] value, input logic [3:0] numerator,
+                                        input logic [3:0] denominator);
+    logic [11:0] product;
+    product = (12'(value) * 12'(numerator) + 12'(denominator >> 1)) / 12'(denominator);
+    return product > 12'd255 ? 8'd255 : product[7:0];
+  endfunction
+
   always_comb
-    for (int k = 0; k < ENTRIES; k++)
-      if (3'(k) == event_state)
-        entry_write[k] = table_write & (entry_new != entry[k] || !trained[k]);
-      else if (k != 0 && (4'(k) == {1'b0, event_state} + 4'd1 || 4'(k) + 4'd1 == {1'b0, event_state}))
-        entry_write[k] = table_write & !trained[k] & entry_new != entry[k];
-      else
-        entry_write[k] = 1'b0;
+    for (int k = 0; k < STATES; k++) begin
+      entry_next[k]  = entry_new;
+      entry_write[k] = 1'b0;
+      if (3'(k) == event_state) begin
+        entry_write[k] = table_write;
+      end else if (k != 0 && !trained[k] && (k == int'(event_state) + 1 || k + 1 == int'(event_state))) begin
+        entry_next[k]  = scaled(target, 4'(2 * k + 1), {event_state, 1'b1});
+        entry_write[k] = table_write;
+      end
+    end
 
   // table entries, each behind its own clock gate
-  for (genvar k = 0; k < ENTRIES; k++) begin : gen_entry
-    logic       entry_clk;
-    logic [7:0] value;
+  for (genvar k = 0; k < STATES; k++) begin : gen_entry
+    logic        entry_clk;
+    logic [7:0]  value;
     logic [31:0] vector;
-    logic       known;
+    logic        known;
 
     gotsag_clock_gate entry_gate (
       .clk       (clk),
@@ -232,9 +302,9 @@ module gotsag_ctrl #(
         value  <= PRELOAD[8*k +: 8];
         vector <= entry_vector(PRELOAD[8*k +: 8]);
         known  <= PRELOAD[8*k +: 8] != '0;
-      end else if (entry_write[k]) begin
-        value  <= entry_next;
-        vector <= entry_vector(entry_next);
+      end else begin
+        value  <= entry_next[k];
+        vector <= entry_vector(entry_next[k]);
         known  <= known | (3'(k) == event_state);
       end
 
@@ -243,61 +313,49 @@ module gotsag_ctrl #(
     assign trained[k]     = known;
   end
 
-  // event registers
+  // event registers, clocked only at the capture and the edge after it
   logic event_clk;
 
   gotsag_clock_gate event_gate (
     .clk       (clk),
-    .enable    (event_enable),
+    .enable    (capture | missed | window_start),
     .gated_clk (event_clk)
   );
 
   always_ff @(posedge event_clk or negedge reset_n)
     if (!reset_n) begin
-      event_state  <= '0;
-      event_units  <= '0;
-      dump_reg     <= '0;
-      code_pre     <= '0;
-      handover     <= 1'b0;
-      window_open  <= 1'b0;
-      table_writes <= '0;
-    end else if (capture) begin
-      // State 0 (no flash tap crossed) is a slow droop, not a load step. It
-      // gets the fine search alone: no dump, no window and no table entry,
-      // and it keeps the code that a release restores.
-      event_state <= state_now;
-      event_units <= state_now == '0 ? '0 : entry_units(entry[state_now]);
-      dump_reg    <= state_now == '0 ? '0 : dump_vector[state_now];
-      if (state_now != '0)
-        code_pre <= code;
-      handover    <= 1'b1;
-      window_open <= 1'b0;
-    end else if (handover) begin
-      handover    <= 1'b0;
+      event_state <= '0;
       dump_reg    <= '0;
-      window_open <= event_state != '0;
-    end else if (table_write) begin
-      window_open  <= 1'b0;
-      table_writes <= table_writes + 16'd1;
+    end else if (capture || missed) begin
+      event_state <= missed ? '0 : state_now;
+      dump_reg    <= missed || state_now == '0 ? '0 : dump_vector[state_now];
+    end else begin
+      dump_reg    <= '0;
     end
 
-  // load release and restore
-  logic restore_now, restore_active;
+  // Idle integral: an eighth of a fine LSB a clock, doubling every clock from
+  // the sixth without a reversal of err up to a unit, so that a code left far
+  // from the load is caught up in tens of clocks rather than microseconds.
+  logic [10:0] idle_step;
 
-  assign restore_now    = ovs & pre_valid & (err_quiet < ERR_QUIET) & ~window_open & ~(handover & event_state != '0);
-  assign restore_active = restore_now | restore_q1 | restore_q2;
+  assign idle_step = 11'd1;
 
-  // output coding
-  logic [10:0] code_out;
+  // output coding: the drain holds the main code at 0 while the raw OVS is
+  // high, through the same combinational budget as the dump
+  logic        drain_enable, drain;
+  logic [10:0] code_out, code_sent;
   logic [3:0]  sum_fraction;
   logic [7:0]  units;
   logic [4:0]  coarse_units;
   logic [3:0]  fine_units;
 
-  assign code_out     = restore_active ? code_pre : code;
-  assign sum_fraction = {1'b0, accumulator} + {1'b0, code_out[2:0]};
-  assign units        = (code_out[10:3] + 8'(sum_fraction[3]) > 8'd200) ? 8'd200
-                      : code_out[10:3] + 8'(sum_fraction[3]);
+  assign drain_enable = mode == RELEASE || (mode == IDLE && regulating && pre_valid);
+  assign drain        = drain_enable & ovs & ~ready;
+  assign code_out     = mode != IDLE ? code : err ? code_add(code, PROPORTIONAL) : code_sub(code, PROPORTIONAL);
+  assign code_sent    = drain ? '0 : code_out;
+  assign sum_fraction = {1'b0, accumulator} + {1'b0, code_sent[2:0]};
+  assign units        = (code_sent[10:3] + 8'(sum_fraction[3]) > 8'd200) ? 8'd200
+                      : code_sent[10:3] + 8'(sum_fraction[3]);
   assign coarse_units = (units >= 8'd192) ? 5'd24 : units[7:3];
   assign fine_units   = 4'(units - {coarse_units, 3'b0});
 
@@ -306,133 +364,135 @@ module gotsag_ctrl #(
     for (int i = 0; i < 8; i++)  fine[i]   = 4'(i) < fine_units;
   end
 
-  // Idle: one eighth a clock towards err. A held OVS with no restore, or a
-  // held UDS that no capture took (one that began while qclr was high),
-  // starts an episode of the search.
-  logic        episode_start;
-  logic [10:0] code_idle;
-
-  // after an accepted restore the code is already the load's, so a held OVS
-  // starts no episode until it has fallen
-  assign episode_start = !search && !window_open && !reflect
-                       && ((ovs_s && ovs_run == 2'd2) || (uds_s && uds_run == 2'd2));
-  assign code_idle     = err ? (code < CODE_MAX ? code + 11'd1 : CODE_MAX)
-                             : (code != '0 ? code - 11'd1 : '0);
-
   // main registers
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      code            <= '0;
-      accumulator     <= '0;
-      armed           <= 1'b0;
-      qclr            <= 1'b1;
-      err_quiet       <= ERR_QUIET;
-      ovs_run         <= '0;
-      uds_run         <= '0;
-      restore_q1      <= 1'b0;
-      restore_q2      <= 1'b0;
-      pre_valid       <= 1'b0;
-      restored        <= 1'b0;
-      reflect         <= 1'b0;
-      reflect_code    <= '0;
-      search          <= 1'b0;
-      search_reversed <= 1'b0;
-      search_dir      <= 1'b0;
-      search_shift    <= '0;
-      search_mark     <= '0;
-      search_start    <= '0;
-      search_steps    <= '0;
-      search_since    <= 2'd3;
-      written         <= 1'b0;
+      mode           <= IDLE;
+      code           <= '0;
+      accumulator    <= '0;
+      armed          <= 1'b0;
+      qclr           <= 1'b1;
+      err_age        <= REGULATING_CLOCKS;
+      err_run        <= '0;
+      err_last       <= 1'b0;
+      regulating     <= 1'b0;
+      phase          <= CLIMB;
+      step           <= COARSE_STEP;
+      fine_reversals <= '0;
+      window_clocks  <= '0;
+      direction      <= 1'b1;
+      uds_held       <= '0;
+      ovs_held       <= '0;
+      ovs_quiet      <= '0;
+      ovs_long       <= '0;
+      hold_off       <= '0;
+      rewarded       <= 1'b0;
+      began_dumped   <= 1'b0;
+      mark           <= '0;
+      marked         <= 1'b0;
+      drained        <= 1'b0;
+      code_pre       <= '0;
+      code_restore   <= '0;
+      pre_valid      <= 1'b0;
+      written        <= 1'b0;
     end else begin
-      written     <= table_write;
       accumulator <= sum_fraction[2:0];
-      err_quiet   <= err ? '0 : (err_quiet == ERR_QUIET ? ERR_QUIET : err_quiet + 6'd1);
-      ovs_run     <= !ovs_s || search ? '0 : (ovs_run == 2'd2 ? 2'd2 : ovs_run + 2'd1);
-      uds_run     <= !uds_s || search || window_open ? '0 : (uds_run == 2'd2 ? 2'd2 : uds_run + 2'd1);
-      restore_q1  <= restore_now;
-      restore_q2  <= restore_q1;
+      written     <= table_write;
+      err_age     <= err ? '0 : (err_age == REGULATING_CLOCKS ? err_age : err_age + 5'd1);
+      err_last    <= err;
+      err_run     <= err != err_last ? '0 : (err_run == 4'd15 ? err_run : err_run + 4'd1);
+      regulating  <= err_age < REGULATING_CLOCKS && !ovs_s;
+      uds_held    <= !uds_s ? '0 : (uds_held == 2'd2 ? uds_held : uds_held + 2'd1);
+      ovs_held    <= !ovs_s ? '0 : (ovs_held == 2'd2 ? ovs_held : ovs_held + 2'd1);
+      ovs_quiet   <= ovs_s ? '0 : (ovs_quiet == 2'd2 ? ovs_quiet : ovs_quiet + 2'd1);
+      ovs_long    <= !ovs_s || mode != IDLE ? '0 : (ovs_long == 3'd4 ? ovs_long : ovs_long + 3'd1);
+      hold_off    <= hold_off == '0 ? '0 : hold_off - 3'd1;
+      drained     <= drained | !ovs_s;
 
-      if (handover || quiet_capture) begin
-        qclr  <= 1'b1;
+      // quantizer clear and re-arm; a strobe inside a window that dumps nothing
+      // (a slow droop, or the search's own undershoot) is only cleared
+      if (capture) begin
         armed <= 1'b0;
+      end else if (window_start || absorbed) begin
+        armed <= 1'b0;
+        qclr  <= 1'b1;
       end else if (qclr && !ready_s) begin
         qclr  <= 1'b0;
         armed <= 1'b1;
       end
 
       if (capture) begin
-        search     <= 1'b0;
-        reflect    <= 1'b0;
-        pre_valid  <= pre_valid | (state_now != '0);
-        restore_q1 <= 1'b0;
-        restore_q2 <= 1'b0;
-      end else if (handover) begin
-        // an empty dump steps in coarse units, except for the slowest droops
-        // (state 0), where one fine LSB a clock catches up in a few clocks
-        code            <= code_handover;
-        search          <= 1'b1;
-        search_reversed <= 1'b0;
-        search_dir      <= err;
-        search_shift    <= (event_units == '0 && event_state != '0) ? 2'd0 : 2'd3;
-        search_start    <= code_handover;
-        search_steps    <= '0;
-        search_since    <= 2'd3;
-      end else if (search && (window_open || !restore_active)) begin
-        code         <= settled ? search_mark : code_final;
-        search_steps <= search_steps + 5'd1;
-        search_since <= (reversal || coarse_again) ? '0 : (search_since == 2'd3 ? 2'd3 : search_since + 2'd1);
-        search_dir   <= err;
-        search_shift <= shift_next;
-        if (coarse_again)
-          search_start <= code;
-        if (bounce) begin
-          search_reversed <= 1'b0;
-          search_start    <= code;
-        end else if (reversal) begin
-          search_reversed <= 1'b1;
-          search_mark     <= code_final;
+        mode     <= CAPTURE;
+        code_pre <= code;
+        if (state_now != '0) begin
+          code_restore <= code;
+          pre_valid    <= 1'b1;
         end
-        if (search_end) begin
-          search       <= 1'b0;
-          reflect      <= settled;
-          reflect_code <= search_mean;
+      end else if (missed) begin
+        mode           <= WINDOW;
+        code_pre       <= code;
+        code           <= code_add(code, FINE_STEP);
+        phase          <= CLIMB;
+        rewarded       <= 1'b0;
+        marked         <= 1'b0;
+        step           <= FINE_STEP << 1;
+        fine_reversals <= '0;
+        window_clocks  <= '0;
+        direction      <= 1'b1;
+      end else if (window_start) begin
+        // the dump hands over to the main code, neutral within half a unit
+        mode           <= WINDOW;
+        code           <= code_add(code, {entry[event_state], 3'b0});
+        phase          <= dumped ? REFINE : CLIMB;
+        rewarded       <= 1'b0;
+        began_dumped   <= dumped;
+        marked         <= 1'b0;
+        step           <= dumped ? (uds_s || ovs_s ? COARSE_STEP : FINE_STEP) : event_state == '0 ? FINE_STEP
+                                           : event_state[2] ? CLIMB_MAX : {2'b0, event_state, 6'b0};
+        hold_off       <= 3'd2;
+        fine_reversals <= '0;
+        window_clocks  <= '0;
+        direction      <= 1'b1;
+      end else if (window_release) begin
+        mode      <= RELEASE;
+        code      <= code_restore;
+        pre_valid <= 1'b0;
+        hold_off  <= 3'd4;
+      end else if (mode == WINDOW) begin
+        code          <= code_searched;
+        phase         <= phase_next;
+        step          <= step_next;
+        direction     <= err;
+        window_clocks <= window_clocks + 5'd1;
+        if (reversal && step <= FINE_STEP)
+          fine_reversals <= fine_reversals + 2'd1;
+        if (climb_again)
+          fine_reversals <= '0;
+        if (table_write)
+          rewarded <= 1'b1;
+        if (reversal) begin
+          mark   <= code;
+          marked <= 1'b1;
         end
-        restore_q1 <= restore_q1 & ~window_open;
-        restore_q2 <= restore_q2 & ~window_open;
-      end else if (restore_q2) begin
-        restored   <= 1'b1;
-        search     <= 1'b0;
-        code       <= code_pre;
-        pre_valid  <= 1'b0;
-        restore_q1 <= 1'b0;
-        restore_q2 <= 1'b0;
-      end else if (reflect) begin
-        code    <= reflect_code;
-        reflect <= 1'b0;
-      end else if (restored && !restore_active) begin
-        // After an accepted restore the code is the load's, and only the
-        // charge that the release left on VOUT holds OVS up. The code sinks in
-        // fine steps while OVS is held and returns to the restored code as
-        // soon as it falls, so the discharge cannot wind up.
-        if (!ovs_s) begin
-          code     <= code_pre;
-          restored <= 1'b0;
-        end else if (ovs_run == 2'd2 && !err) begin
-          code <= (code > FINE_STEP) ? code - FINE_STEP : '0;
-        end
-      end else if (episode_start && !restore_active) begin
-        // an idle episode starts at two fine LSBs a clock, a quarter of a
-        // coarse unit, so that it cannot wind up far past the load
-        search          <= 1'b1;
-        search_reversed <= 1'b0;
-        search_dir      <= err;
-        search_shift    <= 2'd2;
-        search_start    <= code;
-        search_steps    <= '0;
-        search_since    <= 2'd3;
-      end else if (!restore_active) begin
-        code <= code_idle;
+        if (climb_again)
+          marked <= 1'b0;
+        if (window_end)
+          mode <= IDLE;
+      end else if (release_start) begin
+        mode      <= RELEASE;
+        code      <= regulating && pre_valid ? code_restore : code - (code >> 2);
+        pre_valid <= 1'b0;
+        hold_off  <= 3'd4;
+        drained   <= 1'b0;
+      end else if (release_halve) begin
+        code     <= code >> 1;
+        hold_off <= 3'd4;
+        drained  <= 1'b0;
+      end else if (release_end) begin
+        mode <= IDLE;
+      end else if (mode == IDLE || (mode == RELEASE && drained && hold_off == '0)) begin
+        // once the drain has ended a release integrates as idle does
+        code <= err ? code_add(code, idle_step) : code_sub(code, idle_step);
       end
     end
 
