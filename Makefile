@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim step test clean
+.PHONY: all cosim step test model params thresholds clean
 
 all: cosim
 
@@ -25,6 +25,18 @@ test: cosim
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 cosim: $(COSIM_DIR)/gotsag_cosim.so
+
+# the loop model at every corner and VIN end; MODEL_PARAMS names another parameter folder
+model:
+	python3 model/run.py $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
+
+# the model's parameters from block runs of the schematic, written to model/params
+params:
+	python3 model/extract.py
+
+# detector trip points over 200 mismatch samples at tt, ss_cold and ff_hot
+thresholds:
+	python3 bench/thresholds.py
 
 # The options go through a file because vlnggen hands its arguments to a
 # second shell, which breaks on the quote in 64'h. ngspice exits with 0

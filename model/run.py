@@ -30,8 +30,8 @@ VERILATOR_FLAGS = ["--binary", "--timing", "--x-initial-edge", "-Wno-ZERODLY", "
 
 # load sequences: (time in ns, load in mA) at the start of each 1 ns edge, the end and the sample interval
 LOADS = {
-    "step": {"end_ns": 1800.0, "sample_ns": 0.1,
-             "load": [(50.0, 0.5), (400.0, 3.5), (800.0, 0.5), (1400.0, 3.5)]},
+    "step": {"end_ns": 1900.0, "sample_ns": 0.1,
+             "load": [(50.0, 0.5), (500.0, 3.5), (900.0, 0.5), (1500.0, 3.5)]},
     "learn": {"end_ns": 3600.0, "sample_ns": 0.1,
               "load": [(50.0, 0.5)] + [(at + offset, level) for at in np.arange(400.0, 3600.0, 400.0)
                                        for offset, level in ((0.0, 3.5), (200.0, 0.5))]},

@@ -26,7 +26,7 @@ module gotsag_ctrl #(
   localparam logic [10:0] PROPORTIONAL      = 11'd4;
 
   typedef enum logic [1:0] {IDLE, CAPTURE, WINDOW, RELEASE} mode_t;
-  typedef enum logic [1:0] {CLIMB, DESCEND, REFINE} phase_t;
+  typedef enum logic [1:0] {CLIMB, REFINE} phase_t;
 
   function automatic logic [5:0] entry_units(input logic [7:0] value);
     return 6'((9'(value) + 9'd4) >> 3);
@@ -47,10 +47,6 @@ module gotsag_ctrl #(
 
   function automatic logic [10:0] code_sub(input logic [10:0] code, input logic [10:0] step);
     return (code > step) ? code - step : '0;
-  endfunction
-
-  function automatic logic [10:0] code_mean(input logic [10:0] first, input logic [10:0] second);
-    return 11'(({1'b0, first} + {1'b0, second}) >> 1);
   endfunction
 
   // reset synchroniser
@@ -84,7 +80,7 @@ module gotsag_ctrl #(
   logic [3:0]  err_run;
   logic        err_last;
   logic        regulating;
-  logic [1:0]  phase;
+  phase_t      phase;
   logic [10:0] step;
   logic [1:0]  fine_reversals;
   logic [4:0]  window_clocks;
@@ -145,7 +141,7 @@ module gotsag_ctrl #(
 
   // mode changes
   logic strobed, absorbed, capture, missed, window_start, window_end, release_start, release_end;
-  logic dumped, window_release, release_halve;
+  logic dumped, window_release, release_halve, early;
 
   // A UDS that rose while qclr was high never strobes, as at power-up. Held
   // for two clocks in idle it opens a state-0 window at once.
@@ -154,6 +150,7 @@ module gotsag_ctrl #(
   assign absorbed      = strobed && mode == WINDOW && entry_units(entry[state_now]) == '0;
   assign capture       = strobed && !absorbed;
   assign window_start  = mode == CAPTURE;
+
   // A rising OVS while regulating, after a load step, is its release. An OVS
   // held for five clocks with no such step behind it means a code left above
   // the load, and the code falls by a quarter; a code left low is caught by
@@ -162,13 +159,17 @@ module gotsag_ctrl #(
                        && ((regulating && pre_valid) || ovs_long == 3'd4);
   assign release_end   = mode == RELEASE && !capture && (uds_s || ovs_quiet == 2'd2);
 
-  // Once the search refines, a held OVS is a load release: the window closes
-  // and the code before the event comes back. The refined code of a window
-  // that began without a dump is still written, since the search had found
-  // the load's code by then.
+  // A held OVS in a window is a load release once the window's own figure is
+  // known: after a learned dump past its first six clocks, or once a window
+  // that began without a dump has come within half a unit. The window closes
+  // unwritten and the code before the event comes back. A learned dump above
+  // the load overshoots within a few clocks of the hand-over, while a release
+  // comes at any time, hence the six clocks.
+  assign early          = window_clocks < 5'd6;
   assign dumped         = event_state != '0 && entry_units(entry[event_state]) != '0;
-  assign window_release = mode == WINDOW && !capture && ((dumped && trained[event_state]) || rewarded
-                                                          || (!began_dumped && step <= REWARD_STEP))
+  assign window_release = mode == WINDOW && !capture
+                        && ((dumped && trained[event_state] && !early) || rewarded
+                            || (!began_dumped && step <= REWARD_STEP))
                         && ovs_held == 2'd2 && pre_valid && hold_off == '0;
 
   // In a release an OVS that comes back and is held after the drain has ended
@@ -184,16 +185,18 @@ module gotsag_ctrl #(
   // code, and where VOUT follows the code within a clock both lie near it. A
   // held UDS means a droop that no strobe caught, and the climb starts again.
   logic        reversal, climb_again, slow_done;
-  logic [1:0]  phase_next;
+  phase_t      phase_next;
   logic [10:0] step_next, code_searched;
 
   assign reversal    = window_clocks != '0 && err != direction && hold_off == '0;
   assign climb_again = uds_held == 2'd2 && err && hold_off == '0 && step < COARSE_STEP;
 
-  // over an entry filled from a neighbour a held OVS speeds the search down
+  // over an entry filled from a neighbour, or early in the window, a held OVS
+  // doubles the step down
   logic descend_fast;
 
-  assign descend_fast = began_dumped && !trained[event_state] && ovs_held == 2'd2 && !err && hold_off == '0;
+  assign descend_fast = began_dumped && (!trained[event_state] || early) && ovs_held == 2'd2 && !err
+                      && hold_off == '0;
 
   // A slow droop (state 0) is a change of less than a unit, so its climb starts
   // at one fine LSB and doubles up to a unit a clock while the synchronised
@@ -206,8 +209,7 @@ module gotsag_ctrl #(
     step_next     = step;
     code_searched = err ? code_add(code, step) : code_sub(code, step);
     if (slow_done) begin
-      code_searched = code_mean(code_pre, code) > code_add(code_pre, FINE_STEP) ? code_mean(code_pre, code)
-                    : code_add(code_pre, FINE_STEP);
+      code_searched = code_sub(code, step << 1) > code_pre ? code_sub(code, step << 1) : code_pre;
     end else if (climb_again) begin
       step_next     = COARSE_STEP;
       code_searched = code_add(code, COARSE_STEP);
@@ -217,7 +219,7 @@ module gotsag_ctrl #(
     end else if (reversal && marked) begin
       phase_next    = REFINE;
       step_next     = step > 11'd1 ? step >> 1 : step;
-      code_searched = code_mean(mark, code);
+      code_searched = 11'(({1'b0, mark} + {1'b0, code}) >> 1);
     end else if (reversal && step > 11'd1) begin
       phase_next    = REFINE;
       step_next     = step >> 1;
@@ -241,10 +243,7 @@ module gotsag_ctrl #(
   logic [7:0]         half_step;
   logic               table_write;
 
-  logic [10:0] code_found;
-
-  assign code_found  = window_release ? code : code_searched;
-  assign target_wide = ($signed({2'b0, code_found}) - $signed({2'b0, code_pre}) + 13'sd4) >>> 3;
+  assign target_wide = ($signed({2'b0, code_searched}) - $signed({2'b0, code_pre}) + 13'sd4) >>> 3;
   assign target      = target_wide < 0 ? 8'd0 : target_wide > 255 ? 8'd255 : target_wide[7:0];
   assign entry_old   = entry[event_state];
   assign difference  = $signed({2'b0, target}) - $signed({2'b0, entry_old});
@@ -256,12 +255,15 @@ module gotsag_ctrl #(
     else if (difference > 0)                       entry_new = entry_old + half_step;
     else                                           entry_new = entry_old - half_step;
 
-  // The dump needs the entry within half a unit, so the reward is written at
-  // the first reversal at half a unit or finer, and the search goes on.
+  // The dump needs its entry within half a unit, so a window that began
+  // without a dump writes its reward at the first reversal at half a unit or
+  // finer, and the search goes on. A window after a dump writes at its end.
   assign table_write = mode == WINDOW && !capture && !window_release && event_state != '0 && !rewarded
                      && ((reversal && step_next <= REWARD_STEP && !began_dumped) || window_end);
 
-  // neighbours that were never trained take the target scaled by their slope
+  // Neighbours that were never trained take the target: the one below scaled
+  // by the ratio of the slopes, the one above unscaled, since a dump short of
+  // the load is caught up within a few clocks and one above it is not.
   logic [STATES-1:0]       entry_write;
   logic [STATES-1:0][7:0]  entry_next;
 
@@ -279,7 +281,7 @@ module gotsag_ctrl #(
       if (3'(k) == event_state) begin
         entry_write[k] = table_write;
       end else if (k != 0 && !trained[k] && (k == int'(event_state) + 1 || k + 1 == int'(event_state))) begin
-        entry_next[k]  = scaled(target, 4'(2 * k + 1), {event_state, 1'b1});
+        entry_next[k]  = k > int'(event_state) ? target : scaled(target, 4'(2 * k + 1), {event_state, 1'b1});
         entry_write[k] = table_write;
       end
     end
@@ -443,11 +445,11 @@ module gotsag_ctrl #(
         // the dump hands over to the main code, neutral within half a unit
         mode           <= WINDOW;
         code           <= code_add(code, {entry[event_state], 3'b0});
-        phase          <= dumped ? REFINE : CLIMB;
+        phase          <= phase_t'(dumped ? REFINE : CLIMB);
         rewarded       <= 1'b0;
         began_dumped   <= dumped;
         marked         <= 1'b0;
-        step           <= dumped ? (uds_s || ovs_s ? COARSE_STEP : FINE_STEP) : event_state == '0 ? FINE_STEP
+        step           <= dumped ? (uds_s ? COARSE_STEP : FINE_STEP) : event_state == '0 ? FINE_STEP
                                            : event_state[2] ? CLIMB_MAX : {2'b0, event_state, 6'b0};
         hold_off       <= 3'd2;
         fine_reversals <= '0;

@@ -327,7 +327,7 @@ module gotsag_ctrl_cases;
     else if (!empty.trained[4] || empty.entry[4] == 0)
       reason = $sformatf("entry 4 is %0d, trained %b", empty.entry[4], empty.trained[4]);
     else if (int'(empty.entry[3]) != (int'(empty.entry[4]) * 7 + 4) / 9
-             || int'(empty.entry[5]) != (int'(empty.entry[4]) * 11 + 4) / 9)
+             || empty.entry[5] != empty.entry[4])
       reason = $sformatf("neighbours %0d and %0d from entry %0d", empty.entry[3], empty.entry[5], empty.entry[4]);
     else if (empty.trained[3] || empty.trained[5])
       reason = "filled neighbours count as trained";
