@@ -13,7 +13,7 @@ rclock clocksource clkin 50
 vreset rstin 0 pwl(0 0 5n 0 5.1n {vdd})
 xdut vin vss vout vref clkin rstin written gotsag_harness
 
-von on 0 pwl(0 0 50n 0 51n 1)
+von on 0 pwl(0 0 1n 1)
 vctl ctl 0 0
 vload vout load 0
 xload load vss on ctl gotsag_load ibase=2m istep=0

@@ -13,8 +13,8 @@ rclock clocksource clkin 50
 vreset rstin 0 pwl(0 0 5n 0 5.1n {vdd})
 xdut vin vss vout vref clkin rstin written gotsag_harness
 
-* load: 0.5 mA from 50 ns, teach at 0.5 us, release at 0.9 us, measured step at 1.5 us
-von on 0 pwl(0 0 50n 0 51n 1)
+* load: 0.5 mA from power-up, teach at 0.5 us, release at 0.9 us, measured step at 1.5 us
+von on 0 pwl(0 0 1n 1)
 vctl ctl 0 pwl(0 0 0.5u 0 0.501u 1 0.9u 1 0.901u 0 1.5u 0 1.501u 1)
 vload vout load 0
 xload load vss on ctl gotsag_load ibase=0.5m istep=3m

@@ -25,13 +25,15 @@ First review
      - high
      - The capture sequence is fixed: the state, the dump count and the main code are registered at the first edge
        that sees the synchronised ready, and the quantizer is cleared only after that.
-     - ``step`` prints ``dump_dropouts`` (must be 0); the controller bench (pending)
+     - ``step`` prints ``dump_dropouts`` (must be 0); controller case ``handover``; the self-checking bench
+       (pending)
    * - 2
      - An overshoot inside the reward window closed the event without a table write. From an empty table the coarse
        search always overshoots, so the table never learned.
      - high
      - Inside the window an overshoot is only a search input and the table is written at the window's end.
-     - ``learn`` (``learning`` row, ``table_updates``), ``step`` (``settling`` row)
+     - ``learn`` (``learning`` row, ``table_updates``), ``step`` (``settling`` row); controller case
+       ``window_overshoot``
    * - 3
      - The synchronised UDS stays high for two to three clocks after VOUT has recovered, so coarse units were added
        after a correct dump, tripping OVS and biasing the reward upwards.
@@ -64,8 +66,10 @@ First review
        high.
      - high
      - With no window open, OVS restores the main code of the last event through the combinational path, when the
-       error latch showed VOUT below VREF shortly before. Otherwise the code steps down after a two-clock hold-off.
-     - ``learn`` prints ``release_overshoot_mv``; ``ripple`` prints ``idle_events``
+       error latch showed VOUT below VREF shortly before. The second review replaced the rest of this rule
+       (findings 12, 19 and 20).
+     - ``learn`` prints ``release_overshoot_mv``; ``ripple`` prints ``idle_events``; controller case
+       ``release_restore``
    * - 8
      - About 111 flops on the 50 MHz clock would draw about 165 uA, and with the analog 105 uA the IP would exceed
        200 uA.
@@ -84,12 +88,13 @@ First review
      - Entries never trained take every newly learned value.
      - ``step`` at tt, whose table is taught by one event and filled; the model's tap distance (pending)
 
-Second review
--------------
+Review of the first landing
+---------------------------
 
-A second reading of the plan found four cases in the controller's sequences. The controller was changed for
-each before it was written, and each case is a directed test of the controller (``tb/gotsag_ctrl_cases.sv``,
-run by ``make test``).
+The first whole-circuit landing was read as a design review: its netlists, the step waveforms of its clean-clone run
+at every corner, and a rough event-level model of the loop. The revised controller was then read by a reviewer who
+had no part in it. The controller was rewritten to four modes (idle, capture, window, release) and designed on the
+loop model (``make model``). The first controller and the changes found in its simulations were replaced whole.
 
 .. list-table::
    :header-rows: 1
@@ -101,40 +106,90 @@ run by ``make test``).
      - Fix
      - Covered by
    * - 11
-     - With the main code at zero and an oversized dump, the search could only lower a code that was already at its
-       floor, so the dump stayed on and the table learned the oversized value again. VOUT cycled towards VIN.
+     - No dump unit fired in the measured step at any corner: the teaching step's search fell short, VOUT fell
+       through UDS again, and that second capture closed the window with no table write.
      - high
-     - The dump count moves into the main code one edge after the capture, so the search can lower it like any
-       other part of the code, and the reward counts that move.
-     - controller case ``oversized_dump_state1``; the same case in state 0 is a listed miss, since state 0 no
-       longer dumps
+     - Four modes. A strobe inside a window whose entry dumps nothing only clears the quantizer, and the window
+       goes on to write its reward.
+     - ``step`` prints ``dump_units`` of the measured step; controller cases ``teach`` and ``step_in_window``
    * - 12
-     - A second load step while a reward window was open got no dump, and the clocked search alone let VOUT droop
-       far past 150 mV.
+     - After the release at tt and VIN 1.98 V, VOUT stayed near 1.88 V for 600 ns with two to four coarse units on.
      - high
-     - After the hand-over the quantizer is cleared and re-armed inside the window, so a new undershoot fires the
-       dump again and opens a new event.
-     - controller case ``step_in_window``; a transistor bench of the case is not built yet (pending)
+     - Release mode: the code before the event at once, the main code held at 0 while the raw OVS is high, and
+       the code halved if OVS comes back and holds once the drain has ended.
+     - controller case ``release_restore``; ``learn`` prints ``release_overshoot_mv``; the model's learn sequence
    * - 13
-     - The restore on load release depended on the error latch at the last falling edge, which refused it about half
-       of the time and cancelled it within a clock otherwise.
+     - Coarse episodes on a held UDS or OVS cycled between the thresholds: 86.6 mV and 10 LSB at tt, 589.7 mV and
+       42 LSB at ff_hot, at 2 mA.
      - high
-     - The restore is accepted if the error latch showed VOUT below VREF at any of the last 32 falling edges, and is
-       held through two synchronised stages until the main code has been loaded.
-     - controller case ``release_restore`` (both phases of err); ``learn`` prints ``release_overshoot_mv``
+     - Idle moves an eighth of a fine LSB a clock with a proportional term of four eighths, and takes no coarse
+       steps on a held detector. Two exceptions were found on the model (see the next table).
+     - ``ripple`` and ``loop_stability`` rows; the model's ripple and light-load sequences; controller cases
+       ``short_uds`` and ``idle_no_episode`` (a listed miss, see below)
    * - 14
-     - After the hand-over a stale flash code, with ready still high, could fire a second full dump.
+     - The comparators tripped 6 mV early at tt and ss_cold and 14 mV early at ff_hot, so at ff_hot UDS sat inside
+       the light-load ripple, and 19 of 200 mismatch samples left UDS high with VOUT at VREF.
      - high
-     - The quantizer clear stays asserted until the synchronised ready is low, and only then is the combinational
-       dump path enabled again.
-     - controller case ``stale_ready``; ``step`` prints ``dump_dropouts``
+     - The detector was redesigned for a systematic offset within 3 mV of its tap at every corner, with input
+       pairs sized for the spread.
+     - detector block runs at three corners; ``make thresholds`` (200 samples at tt, ss_cold and ff_hot);
+       ``uds_threshold`` row
+   * - 15
+     - The controller was designed against 8-minute transistor runs, one corner at a time.
+     - high
+     - The loop model: the controller's RTL with a real-number plant whose parameters come from block runs of the
+       schematic, run at three corners and both VIN ends in seconds.
+     - ``make model``; the model's table in the results; ``tests/test_model.py``
+   * - 16
+     - The step bench took about 8 min and learn 17.4 min against budgets of 4 and 8.
+     - medium
+     - Shorter sequences: step 1.9 us, learn 3.6 us.
+     - CPU times in the results
+   * - 17
+     - ``.ci/run`` did not install Icarus, which the controller's directed cases need.
+     - medium
+     - ``.ci/run`` installs from apt whatever it and the tests use that apt provides, and stops with a clear error
+       for the tools of the machine image.
+     - ``.ci/run`` with an empty HOME
+   * - 18
+     - A 0.5 to 1.0 mA step reads state 0; a quantizer re-armed with UDS still high strobed at once, read state 7
+       and fired its entry into a 1 mA load.
+     - high
+     - The strobe one-shot fires only on a fresh rise of UDS with qclr low. State 0 opens a window with no dump
+       and no table write.
+     - controller cases ``state0_climb`` and ``state0_window`` (a listed miss, see below); the model's record
+   * - 19
+     - A single err sample refused about half of the real releases.
+     - high
+     - A regulating flag: err showed VOUT below VREF at one of the last eight falling edges and the synchronised
+       OVS is low.
+     - controller cases ``release_restore`` and ``release_unregulated``
+   * - 20
+     - The drain followed the synchronised OVS, 20 to 40 ns late, and pulled VOUT low enough to fire a spurious
+       capture.
+     - high
+     - The drain follows the raw OVS through the combinational path.
+     - controller case ``drain_raw_ovs``
+   * - 21
+     - A second step inside a window got no dump while qclr was held through the window.
+     - medium
+     - The quantizer is re-armed once ready has fallen. A strobe whose entry dumps ends the window with no write
+       and is captured with the current code as the code before the event.
+     - controller case ``step_in_window``; the model's record (open on the pending list)
+   * - 22
+     - A load pulse that ended between the strobe and the capture let a release fire with the combinational dump
+       still on. A neighbour filled at the full value gave a 0.5 to 2.5 mA step 0.6 mA too much.
+     - high
+     - A release needs ready low. Untrained neighbours take the learned value scaled by the ratio of their slopes;
+       the model changed this for the neighbour above (see the next table).
+     - controller cases ``short_pulse`` and ``teach``
 
-Changes found in simulation
----------------------------
+Changes made on the loop model
+------------------------------
 
-The first whole-circuit runs showed faults in the controller's sequences that the reviews had not covered. The
-controller was changed as below. These changes alter the architecture, so they wait for the same review as the
-plan; that review is on the pending list.
+The controller's rules below were found on the loop model and go beyond or against the plan's Controller section.
+Each is explained in the design failures. They change the architecture and wait for the same independent review as
+the plan, which stands on the pending list (``controller_review``).
 
 .. list-table::
    :header-rows: 1
@@ -143,44 +198,41 @@ plan; that review is on the pending list.
    * - #
      - Failing case
      - Severity
-     - Fix
+     - Change
      - Covered by
-   * - 15
-     - At power-up the main code starts at zero, VOUT falls and UDS rises while reset still holds qclr high. The
-       strobe is edge-triggered, so no capture follows, and the idle search alone cannot catch up.
+   * - M1
+     - On an integrating plant (VIN 1.98 V) a search that halves its step at each reversal swings as far as before.
      - high
-     - A held UDS that no capture took, or a held OVS with no accepted restore, starts a search episode.
-     - ``step`` and ``ripple`` start from a zero code
-   * - 16
-     - Coarse steps on a held detector made VOUT a bang-bang double integrator with a two-clock delay: 475 mV peak
-       to peak at 2 mA, tt.
+     - From its second reversal on the search jumps to the mean of the last two reversal codes.
+     - the model's step sequence at VIN 1.98 V
+   * - M2
+     - A UDS that rises while qclr is held never strobes (power-up).
      - high
-     - The search jumps to the mean of its start code and the code at the first reversal of err, goes on in fine
-       steps, and ends on the mean of the two reversal codes.
-     - ``ripple`` and ``loop_stability`` rows
-   * - 17
-     - Filling every untrained entry gave state 0 the value of a 3 mA step, so a slow droop at 0.5 mA fired 12 dump
-       units and drove VOUT to 1.58 V.
-     - high
-     - Only the two untrained neighbours are filled, and state 0 neither dumps nor learns.
-     - ``step`` at VIN 1.98 V (``light_ripple_mv``, ``idle_events``)
-   * - 18
-     - After an accepted restore the charge left by the release holds OVS high, and a coarse step-down wound the
-       code far below the load.
+     - A UDS held two clocks in idle with no strobe opens a state-0 window.
+     - the model's light-load and step sequences; controller case ``idle_no_episode`` is a listed miss
+   * - M3
+     - A climb of one coarse unit a clock overshoots a slow droop several times over at VIN 1.98 V.
      - medium
-     - While OVS stays high after a restore, the code sinks in fine steps and returns to the restored code when OVS
-       falls.
-     - ``learn`` prints ``release_overshoot_mv``
-   * - 19
-     - A new capture inside the window of a load step (a slow droop, or a second droop after a short jump) closed
-       that window with no table write, so the first step at tt taught nothing.
-     - high
-     - A state-0 capture inside a window only clears the quantizer. A capture in any other state still closes the
-       window with no write; this stays open.
-     - ``step`` (``dump_units`` of the measured step); open on the pending list
-   * - 20
-     - After a deep droop the array gives much more current than at VREF, so the mean at the first reversal falls
-       short of the load's code, VOUT reverses at once, and the second reversal locked in that short code.
+     - The state-0 climb starts at one fine LSB, doubles up to a unit, and ends at least one fine LSB up.
+     - controller case ``state0_climb``; ``state0_window`` is a listed miss
+   * - M4
+     - A code left above the load after a state-0 window has no way down but the eighth-LSB integral.
      - medium
-     - A reversal within two clocks of the jump restarts the bracket in half coarse units.
-     - ``step`` (``dump_units``), ``learn``
+     - An OVS held five clocks in idle with no load step behind it cuts the code by a quarter.
+     - controller case ``held_ovs_cut``; the model's light-load sequence
+   * - M5
+     - An oversized dump took a window's own overshoot for a release and cycled without a table write.
+     - high
+     - For the first six clocks after a dump a held OVS speeds the search down; later it is a release. The
+       neighbour above a learned state takes the learned value unscaled.
+     - the model's step sequence at ff_hot, VIN 1.62 V; controller case ``teach``
+   * - M6
+     - The untrained window did not end before the next release, so nothing was learned.
+     - high
+     - An untrained window writes its reward at the first reversal at half a unit or finer; the search goes on.
+     - ``learn`` (``table_updates``); controller case ``teach``
+   * - M7
+     - The drain in the window kept VOUT at the OVS threshold and the search ended 20 % high.
+     - high
+     - The drain acts only in idle after a captured load step, and in release.
+     - the model's ripple sequence

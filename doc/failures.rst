@@ -1,72 +1,184 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was kept.
+Each entry is a failure met while the regulator was built, with its cause and the fix that was kept. Model figures
+come from ``make model`` (``python3 model/run.py``) with the parameter files named in each entry. Parameter files
+under ``tests/cases/model_params`` are the model's development set: a square-law unit table scaled to the unit
+currents of the plan and the plan's delay budget, not block runs.
 
-Undershoot lost at power-up
----------------------------
+Loop model and the four-mode controller
+---------------------------------------
 
-In the first whole-circuit run at tt, VOUT fell from 1.40 V to below 0.95 V within 200 ns and kept falling. The
-main code started at zero, so VOUT dropped at 2.5 mV/ns and UDS rose about 10 ns into the run, while reset still
-held qclr high. The strobe one-shot is triggered by the rising edge of UDS, so it never fired once qclr was
-released, and the idle search alone moved the code by one eighth of a fine LSB a clock. The controller now takes
-coarse steps up, one unit a clock, while the synchronised UDS stays high for more than two clocks with no window
-open. This mirrors the step-down on a held OVS, and it also catches an undershoot that begins while qclr is
-asserted after a hand-over.
+Window search on an integrating plant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window search that halves its step at each reversal of err settled at VIN 1.62 V, where VOUT follows the code
+within a clock at heavy load, but swung VOUT between 0.8 V and VIN at VIN 1.98 V. There the array is nearly a current
+source and VOUT integrates the code error, and the codes at two successive crossings of VREF by a ramping code lie
+symmetric about the load's code whatever the step, so halving the step lengthens each swing without shrinking it.
+The search now jumps, from its second reversal on, to the mean of the last two reversal codes, which on an
+integrating plant is the load's code and at VIN 1.62 V lies near it anyway, and halves its step as before.
+
+Drain inside the window
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drain (main code held at 0 while the raw OVS is high) enabled in the window, a search that overshot at
+2 mA held VOUT at the OVS threshold, err alternated, and the search ended about 20 % above the load's code. The idle
+loop then crossed OVS, the release restored a code that a state-0 capture had just overwritten, and the cycle
+repeated (115 mV peak to peak at tt, VIN 1.62 V, on the development set). The drain acts only in idle after a
+captured load step and in release, and the code restored on release is taken only at captures of states 1 to 7.
+
+Stale detector flags after a jump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The synchronised UDS and OVS, and the counts of clocks they have been held, lag VOUT by two to three clocks. After
+any jump of the code a rule that read them saw the state before the jump: a state-0 window opened on a UDS that had
+already fallen, and a release fired on an OVS left over from the search's own overshoot and restored the 0.5 mA code
+under a 3.5 mA load. The missed-UDS rule reads the synchronised UDS itself as well as its count, and every rule on a
+held detector waits for a hold-off after a jump of the code.
+
+Power-up undershoot without a strobe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the light load drawing current from power-up and the code at 0, UDS rises while reset still holds qclr high,
+and the strobe one-shot, which needs a fresh rise of UDS with qclr low, never fires. A UDS that the synchroniser has
+held for two clocks in idle with no strobe opens a state-0 window. This replaces the plan's rule that idle never
+acts on a held detector; the directed case ``idle_no_episode`` that checks the plan's rule stays in as a listed
+miss.
+
+State-0 climb at VIN 1.98 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slow droop means a load change of less than about 0.6 mA, less than one coarse unit at VIN 1.98 V (0.74 mA at tt),
+so a climb of one coarse unit a clock overshot by several units and left VOUT near 1.6 V. The state-0 climb starts
+at one fine LSB and doubles up to a unit a clock while the synchronised UDS is high, then takes back the two steps of
+synchroniser lag but ends at least one fine LSB above the code it started from, so that a short climb still makes
+progress (without that floor a 2 mA load at ff_hot, VIN 1.98 V, cycled through state-0 windows at 135 mV peak to
+peak on the development set). The directed case ``state0_window`` that checks the plan's one-unit climb stays in as a
+listed miss.
+
+Idle speed-up and light-load cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A code left above the load after a state-0 window had no way down but the eighth-LSB integral, about 2 us for
+100 eighths, while VOUT sat 150 to 230 mV high at VIN 1.98 V. Speeding the integral up after a few clocks without a
+reversal, inside or outside the detectors' band, made the 0.5 mA load cycle between the thresholds at 260 to 620 mV
+peak to peak, as the plan warned. Idle keeps its eighth-LSB integral, and an OVS held for five clocks in idle with no
+load step behind it cuts the code by a quarter; a code left low is caught by the next undershoot.
+
+Oversized dump and the release cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the measured step read a state next to the taught one, its entry, filled from the neighbour and scaled up by the
+ratio of slopes, was two units above the load. VOUT held OVS, the window took that for a load release and restored
+the pre-event code under the full load, the droop strobed the same state and the same dump fired again, with no table
+write to break the cycle (ff_hot, VIN 1.62 V, on the development set). A learned entry that is half a unit high
+cycled the same way at VIN 1.98 V. A held OVS in the first six clocks of a window after a dump now speeds the search
+down, later it is a release, and the neighbour above a learned state takes the learned value unscaled, since a dump
+short of the load is caught up within a few clocks while one above it is not.
+
+Teaching step swallowed at start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the teaching step at 0.4 us, start-up had not settled at some corners: a state-0 capture or an open state-0
+window held qclr, UDS was already high when the load stepped, and the step was never captured, so the measured step
+found no entry. The step bench now settles the light load for 0.5 us before teaching (teach at 0.5 us, release at
+0.9 us, measured step at 1.5 us, 1.9 us in all).
+
+Detector trip points against the idle band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparators got their speed from a second-stage PMOS three times stronger than its pull-down, so they
+tripped 6 mV early at tt and ss_cold and 14 mV early at ff_hot. Their 4 um by 0.5 um pair and 1.2 um by 0.5 um loads
+gave 5.3 mV of trip sigma, and at ff_hot 19 of 200 mismatch samples left UDS high with VOUT at VREF. The
+second-stage PMOS now carries exactly the pull-down current at balance, which puts every trip point within 1.4 mV
+of its tap at every corner and VIN end. The pair was widened to 16 um by 0.5 um, the loads made 6 um by 0.8 um and
+the tail raised from 26 to 40 uA, for a trip sigma of 2.4 to 3.1 mV in the threshold bench. Most of the delay came
+from the first-stage output, which rose to within 0.2 V of VIN while idle and had to fall about 0.45 V after the
+trip. An LVT PMOS between the two first-stage nodes, gated one NMOS VGS below the mirror node, limits that rise to
+0.1 to 0.25 V and carries no current at balance. The OVS tap ranged from 19 to 34 mV over the corners because its
+feed copied the beta-multiplier current; the feed is now an NMOS VGS across res_high_po and holds the tap between
+24.8 and 25.3 mV at the three corners. The delay past the trip point on a 15 mV/ns ramp is still 1.77 ns at tt and
+2.3 to 2.4 ns at ss_cold, against 1.0 and 1.5 ns in the plan's budget, and one UDS sample of 200 at ss_cold trips
+38.5 mV below VREF, 1.5 mV outside the 13 to 37 mV aimed at (block runs of the detector and the threshold bench,
+schematic). Both stay open on the pending list.
+
+Slow droops read above state 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the detector's 1.77 ns and the strobe's 1.17 ns at tt, a droop of 2.5 mV/ns (a 0.5 mA step) is about 33 mV
+below VREF at the strobe, and the flash latches, kicked by their own strobe through the 9 ohm sense line, read VOUT
+2 to 5 mV low (block runs of the quantizer, schematic). The power-up droop and other slow droops then read state 1
+or 2 rather than 0, and a 3 mA step at 15 mV/ns saturates the flash at state 7. In the transistor step run at tt the
+power-up droop was captured as state 2 and its untrained window overshot to 1.55 V. The benches now apply the light
+load from power-up, while reset still holds qclr, so that the missed-UDS path starts the regulator, and the model's
+clock and reset follow the harness, whose buffered reset rises before its first clock edge. The taps against the
+detector's delay stay open on the pending list.
+
+Teaching step at VIN 1.98 V (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first step from an empty table droops VOUT to about 0.4 V before its window opens, and at VIN 1.98 V a coarse
+unit gives 0.74 mA, so the climb that starts at one unit for each state reaches 13 units against the 4.7 that
+3.5 mA needs. Repaying the droop's charge needs several units of excess for a few clocks, and the search that then
+has to come down to the load's code swings VOUT between 1.3 V and 1.8 V. At tt the window had written no reward
+before the next strobes and the release, so the measured step found no entry (function 53 mV on the model with the
+extracted parameters). This is the first of the three cases that the plan left to the model, and it stays open.
+
+Release inside an unsettled window (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A window that began without a dump is still searching 200 ns after its strobe when the learn bench releases the
+load. Its step is still above half a unit and it has written no reward, so the release rule does not apply, and the
+search walks the code down at two units a clock while VOUT sits near 1.6 V for about 150 ns. The first event then
+teaches a wrong entry, and at tt, VIN 1.62 V, the learning ratio on the model was 0.90. This is one of the three cases
+that the plan left to the model, and it stays open.
+
+Random record (open)
+~~~~~~~~~~~~~~~~~~~~
+
+In the model's record of 48 load events the worst droop of an event whose entry was trained is 160 to 860 mV and the
+worst error 300 ns after an event is 70 to 450 mV over the corners and VIN ends. Steps that arrive while a window or a
+release is open, partial releases that the pre-event code overshoots, and relaxation cycles between a release and
+the next droop are the main causes. This stays open.
+
+First cut
+---------
 
 Coarse search limit cycle
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the controller as first planned, the ripple bench at tt swung VOUT by 475 mV peak to peak at 2 mA and the main
-code over 43 fine LSBs. Every coarse step (a whole unit a clock while a synchronised detector was held) went on for
-the two or three clocks of synchroniser delay after VOUT had turned, and VOUT, a double integrator of the code through
-200 pF, kept swinging through both detector thresholds. Halving the step at every reversal of err did not help: the
-code at a reversal of a bang-bang loop on an integrating plant sits as far from the load's code as before, whatever
-the step. The search was rebuilt on the mean of two reversal codes (see below). One intermediate version gave 19.7 mV
-and 2 LSB at tt in a ripple run of its own; the committed controller gives 86.6 mV and 10 LSB at tt and 8.1 mV and
-5 LSB at ss_cold in the clean-clone run, so the ripple and loop-stability rows stay open.
+With the first controller, the ripple bench at tt swung VOUT by 475 mV peak to peak at 2 mA and the main code over 43
+fine LSBs. Every coarse step taken while a synchronised detector was held went on for the two or three clocks of
+synchroniser delay after VOUT had turned, and VOUT, a double integrator of the code through 200 pF, kept swinging
+through both detector thresholds. The four-mode controller takes no coarse steps on a held detector in idle.
 
 Fill of every untrained entry
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the first load step at tt, the learned value of the 3 mA step was copied into every untrained entry, state 0
-among them. The next slow droop at 0.5 mA (state 0, no flash tap crossed) then fired 12 dump units, drove VOUT to
-1.58 V and started a cycle of coarse searches. Only the two untrained neighbours of the learned state are filled now,
-and state 0 neither dumps nor learns: a slow droop is left to the fine search.
+among them. The next slow droop at 0.5 mA then fired 12 dump units, drove VOUT to 1.58 V and started a cycle of coarse
+searches. Only the two untrained neighbours of the learned state are filled, and state 0 neither dumps nor learns.
 
-Search wind-up near VIN
------------------------
+Load step taught nothing
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-At VIN 1.62 V the array has 220 mV of headroom, and an overshoot of 100 mV halves its current. After an overshoot the
-code had to fall far below the load's before VOUT came back through VREF, so a search that waited for err to reverse
-wound far past the load, and at the second reversal the window had timed out. The search now jumps, at the first
-reversal of err, to the mean of the code it started from and the code at the reversal, and goes on in fine steps.
-A held OVS after an accepted restore no longer starts a coarse search: the code sinks in fine steps while OVS is held
-and returns to the restored code as soon as OVS falls.
-
-Load step taught nothing (open)
--------------------------------
-
-In the step runs the measured step fires no dump units at any corner. A run at tt with the quantizer and
-controller signals saved showed why. The first step from the empty table was captured, and its coarse search
-brought VOUT back, but the jump to the mean at the first reversal fell short of the load, VOUT fell through the UDS
-threshold again, and the quantizer caught a new event in state 1. A capture inside an open window closes that
-window with no table write, so the step's entry stayed empty. A slow droop (state 0) inside a window already only
-clears the quantizer. Writing the old entry at any other capture inside a window, with the code found there, was
-tried once and made the tt step at VIN 1.62 V worse (VOUT at 3.5 mA fell to 0.39 V), so it was not kept. The fault
-stays open.
+In the first cut's step runs the measured step fired no dump units at any corner, because a second capture inside
+the first step's reward window closed it with no table write. In the four-mode controller a strobe inside a window
+whose entry dumps nothing (a slow droop, an untrained state, or the search's own undershoot) only clears the
+quantizer, and the window goes on.
 
 Whole-circuit transient too slow
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first step bench ran at about 1 s of CPU for each nanosecond of simulated time, because a 50 ps print step
-also set the largest time step. The decks now print at 1 ns and let the error control choose the step, and they
+also set the largest time step. The decks print at 1 ns and let the error control choose the step, and they
 use the KLU solver. The controller's output cells were changed from buffers to inverters of the complemented
 outputs, which removes 130 transistors from every whole-circuit run. Netlist expansion alone still takes about
 36 s of every run.
 
 StrongARM decisions wrong at 15 mV
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first flash latch had a 2 um tail and a 2 um by 0.3 um input pair, and its two outputs drove gates of unequal
 size. The internal nodes collapsed before the input pair had built an imbalance, and the latch decided wrongly with
@@ -74,17 +186,8 @@ size. The internal nodes collapsed before the input pair had built an imbalance,
 inverter. The latch then decides correctly from 3 mV, at the cost of a slower ready (0.45 ns at tt against the
 0.3 ns budget, in block runs of the quantizer alone, schematic).
 
-Detector speed against its threshold
-------------------------------------
-
-With balanced sizing the comparators took 1.2 to 1.3 ns past threshold at tt on a 15 mV/ns ramp, against a 1.0 ns
-budget (block runs, schematic). The first-stage node was made lighter and the second-stage PMOS three times stronger than its pull-down,
-which gives 0.96 ns at tt and 1.13 ns at ss_cold, but makes each comparator trip about 6 mV early at tt and ss_cold
-and about 14 mV early at ff_hot (block runs of the detector alone, schematic). The UDS threshold stays inside its
-25 mV window in all 200 mismatch samples of the threshold bench at ss_cold.
-
 Controller library would not build
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 vlnggen cannot pass a port of more than 32 bits, and a 65-bit output failed to compile. The wrapper splits its
 output into three 22-bit ports, declared in node order so that the d_cosim output list still runs from the highest

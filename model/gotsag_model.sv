@@ -9,8 +9,9 @@ module gotsag_model #(
   // clock and reset as in the decks
   logic clk = 1'b0, rst_n = 1'b0;
 
+  // the harness buffers both, and its reset rises before the first clock edge
   initial begin
-    #5.0;
+    #5.3;
     forever begin
       clk = 1'b1;
       #10.0;
@@ -19,7 +20,7 @@ module gotsag_model #(
     end
   end
 
-  initial #5.1 rst_n = 1'b1;
+  initial #5.2 rst_n = 1'b1;
 
   // controller
   logic        uds, ovs, ready, err;

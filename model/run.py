@@ -31,12 +31,12 @@ VERILATOR_FLAGS = ["--binary", "--timing", "--x-initial-edge", "-Wno-ZERODLY", "
 # load sequences: (time in ns, load in mA) at the start of each 1 ns edge, the end and the sample interval
 LOADS = {
     "step": {"end_ns": 1900.0, "sample_ns": 0.1,
-             "load": [(50.0, 0.5), (500.0, 3.5), (900.0, 0.5), (1500.0, 3.5)]},
-    "learn": {"end_ns": 3600.0, "sample_ns": 0.1,
-              "load": [(50.0, 0.5)] + [(at + offset, level) for at in np.arange(400.0, 3600.0, 400.0)
+             "load": [(0.0, 0.5), (500.0, 3.5), (900.0, 0.5), (1500.0, 3.5)]},
+    "learn": {"end_ns": 3700.0, "sample_ns": 0.1,
+              "load": [(0.0, 0.5)] + [(at + offset, level) for at in np.arange(500.0, 3700.0, 400.0)
                                        for offset, level in ((0.0, 3.5), (200.0, 0.5))]},
-    "ripple": {"end_ns": 2000.0, "sample_ns": 0.1, "load": [(50.0, 2.0)]},
-    "light": {"end_ns": 2000.0, "sample_ns": 0.1, "load": [(50.0, 0.5)]},
+    "ripple": {"end_ns": 2000.0, "sample_ns": 0.1, "load": [(0.0, 2.0)]},
+    "light": {"end_ns": 2000.0, "sample_ns": 0.1, "load": [(0.0, 0.5)]},
     "record": {"end_ns": None, "sample_ns": 0.5, "load": None},
 }
 SCENARIOS = tuple(LOADS)

@@ -258,7 +258,10 @@ module gotsag_ctrl #(
   // The dump needs its entry within half a unit, so a window that began
   // without a dump writes its reward at the first reversal at half a unit or
   // finer, and the search goes on. A window after a dump writes at its end.
+  // A strobe in states 1 to 7 means at least half a unit of load step, so a
+  // smaller target means that the load went back down, and it is not written.
   assign table_write = mode == WINDOW && !capture && !window_release && event_state != '0 && !rewarded
+                     && target >= 8'd4
                      && ((reversal && step_next <= REWARD_STEP && !began_dumped) || window_end);
 
   // Neighbours that were never trained take the target: the one below scaled

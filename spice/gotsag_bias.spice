@@ -13,11 +13,15 @@ XMP2D nbias pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 XMP2E nbias pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8u/1u: unit
 
 * ovs feed
-XMP3A iovs pbias vin vin sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 8.2u/1u: unit widened 2.5 % for its 0.4 V vsd, five give 10 uA
-XMP3B iovs pbias vin vin sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 8.2u/1u: as xmp3a
-XMP3C iovs pbias vin vin sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 8.2u/1u: as xmp3a
-XMP3D iovs pbias vin vin sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 8.2u/1u: as xmp3a
-XMP3E iovs pbias vin vin sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98 $ 8.2u/1u: as xmp3a
+* The feed is a vgs over res_high_po, not a copy of the beta-multiplier current, because that current times a poly
+* resistor moves by -23 % to +36 % over the corners while a vgs over poly stays within 2 %.
+XMP3 vgsd pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8u/1u: pbias unit, 2 uA into xmn3
+XMN3 vgsd vgsg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u/1u: near weak inversion, its vgs sets the feed
+XMN4 vgsp vgsd vgsg vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u/1u: carries the resistor current and holds vgsg at the vgs of xmn3
+XR2 vgsg vss vss sky130_fd_pr__res_high_po w=0.69 l=250 $ 0.69u/250u: about 118 kohm, 5 uA at tt, sets the 25 mV tap with two xmp5 units
+XMP4 vgsp vgsp vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16u/2u: lvt in weak inversion, so xmp5 stays saturated with 0.2 V across it at VIN 1.62 V
+XMP5A iovs vgsp vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16u/2u: unit, two give the 10 uA feed
+XMP5B iovs vgsp vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16u/2u: unit
 
 * start-up
 XMS1A kick nbias pull vin sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/20u: weak pull-up, nearly off once nbias is up

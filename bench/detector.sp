@@ -1,0 +1,84 @@
+gotsag detector delay and release on a 15 mV/ns ramp past each trip point
+
+.include ../spice/gotsag_bias.spice
+.include ../spice/gotsag_detector.spice
+.include ../spice/gotsag_quantizer.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vin 1
+vss vss 0 0
+vrefsource refsource 0 1.40
+rref refsource vref 100
+vclock clk 0 0
+vclear qclr 0 0
+
+* vout 90 mV below VREF and back, then 90 mV above and back, at 15 mV/ns
+vsense sensesource 0 dc 1.40 pwl(0 1.40 20n 1.40 26n 1.31 40n 1.31 46n 1.40 60n 1.40 66n 1.49 80n 1.49 86n 1.40 100n 1.40)
+rsense sensesource vout 10
+cvout vout vss 30f
+
+xbias vin vss nbias pbias vovs gotsag_bias
+xdetector vin vss vout vuds vovs nbias uds ovs gotsag_detector
+xquantizer vin vss vref vout vovs vuds nbias pbias uds clk qclr q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
+
+* next stage as in the controller harness
+xloaduds uds vss vss vin vin udsload sky130_fd_sc_hd__buf_1
+xloadovs ovs vss vss vin vin ovsload sky130_fd_sc_hd__buf_1
+cwuds uds vss 10f
+cwovs ovs vss 10f
+cwvuds vuds vss 15f
+cwvovs vovs vss 15f
+
+.control
+set num_threads=1
+
+* trip points from a dc sweep, no hysteresis to speak of
+dc vsense 1.36 1.44 0.2m
+let halfsupply = v(supply)[0] / 2
+let lowsupply = v(supply)[0] / 10
+let highsupply = 0.9 * v(supply)[0]
+set half = "$&halfsupply"
+set low = "$&lowsupply"
+set high = "$&highsupply"
+meas dc udstrip find v(vout) when v(uds)=$half cross=1
+meas dc ovstrip find v(vout) when v(ovs)=$half cross=1
+meas dc udsref find v(vref) when v(uds)=$half cross=1
+meas dc ovsref find v(vref) when v(ovs)=$half cross=1
+meas dc udstap find v(vuds) when v(uds)=$half cross=1
+meas dc ovstap find v(vovs) when v(ovs)=$half cross=1
+let uds_trip_mv = 1000 * (udsref - udstrip)
+let ovs_trip_mv = 1000 * (ovstrip - ovsref)
+let uds_offset_mv = 1000 * (udstap - udstrip)
+let ovs_offset_mv = 1000 * (ovstrip - ovstap)
+echo "uds_trip_mv = $&uds_trip_mv"
+echo "ovs_trip_mv = $&ovs_trip_mv"
+echo "uds_offset_mv = $&uds_offset_mv"
+echo "ovs_offset_mv = $&ovs_offset_mv"
+set udslevel = "$&udstrip"
+set ovslevel = "$&ovstrip"
+
+tran 10p 100n
+meas tran udsin when v(vout)=$udslevel fall=1
+meas tran udsup when v(uds)=$half rise=1
+meas tran udsback when v(vout)=$udslevel rise=1
+meas tran udsdown when v(uds)=$half fall=1
+meas tran ovsin when v(vout)=$ovslevel rise=1
+meas tran ovsup when v(ovs)=$half rise=1
+meas tran ovsback when v(vout)=$ovslevel fall=1
+meas tran ovsdown when v(ovs)=$half fall=1
+meas tran udsrise trig v(uds) val=$low rise=1 targ v(uds) val=$high rise=1
+meas tran udsfall trig v(uds) val=$high fall=1 targ v(uds) val=$low fall=1
+let uds_delay_ns = 1e9 * (udsup - udsin)
+let uds_release_ns = 1e9 * (udsdown - udsback)
+let ovs_delay_ns = 1e9 * (ovsup - ovsin)
+let ovs_release_ns = 1e9 * (ovsdown - ovsback)
+let uds_rise_ps = 1e12 * udsrise
+let uds_fall_ps = 1e12 * udsfall
+echo "uds_delay_ns = $&uds_delay_ns"
+echo "uds_release_ns = $&uds_release_ns"
+echo "ovs_delay_ns = $&ovs_delay_ns"
+echo "ovs_release_ns = $&ovs_release_ns"
+echo "uds_rise_ps = $&uds_rise_ps"
+echo "uds_fall_ps = $&uds_fall_ps"
+.endc
+.end
