@@ -26,13 +26,16 @@ test: cosim
 
 cosim: $(COSIM_DIR)/gotsag_cosim.so
 
-# the loop model at every corner and VIN end; MODEL_PARAMS names another parameter folder
+# the loop model at every corner and VIN end, then the rows held at tt and VIN 1.80 V;
+# MODEL_PARAMS names another parameter folder
 model:
 	python3 model/run.py $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
+	python3 model/run.py --corner tt --vin 1.8 --scenario learn --scenario ripple --scenario light $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
 
 # the model's parameters from block runs of the schematic, written to model/params
 params:
 	python3 model/extract.py
+	python3 model/extract.py --corner tt --vin 1.8
 
 # detector trip points over 200 mismatch samples at tt, ss_cold and ff_hot
 thresholds:

@@ -22,6 +22,8 @@ EDGE_NS = 1.0
 STEP_NS = 0.02
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VINS = (1.62, 1.98)
+# the typical VIN, at which the specification holds its tt ripple, loop and learning rows
+VIN_TYPICAL = 1.80
 
 SOURCES = [ROOT / "model" / "gotsag_model.sv", ROOT / "model" / "gotsag_plant.sv",
            ROOT / "rtl" / "gotsag_ctrl.sv", ROOT / "rtl" / "gotsag_clock_gate.sv"]
@@ -299,7 +301,8 @@ def show(value):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=CORNERS, help="corner (repeatable; default all)")
-    parser.add_argument("--vin", action="append", type=float, choices=VINS, help="VIN end (repeatable; default both)")
+    parser.add_argument("--vin", action="append", type=float, choices=VINS + (VIN_TYPICAL,),
+                        help="VIN (repeatable; default both ends)")
     parser.add_argument("--scenario", action="append", choices=SCENARIOS, help="scenario (repeatable; default all)")
     parser.add_argument("--params", default=str(ROOT / "model" / "params"), help="folder of CORNER_VIN.txt files")
     parser.add_argument("--build", default=str(ROOT / "build" / "model"), help="build and run folder")

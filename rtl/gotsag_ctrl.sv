@@ -93,6 +93,7 @@ module gotsag_ctrl #(
   logic [10:0] mark;
   logic        marked;
   logic        drained;
+  logic [10:0] code_undo;
 
   logic [2:0]  event_state;
   logic [31:0] dump_reg;
@@ -255,14 +256,16 @@ module gotsag_ctrl #(
     else if (difference > 0)                       entry_new = entry_old + half_step;
     else                                           entry_new = entry_old - half_step;
 
-  // The dump needs its entry within half a unit, so a window that began
-  // without a dump writes its reward at the first reversal at half a unit or
-  // finer, and the search goes on. A window after a dump writes at its end.
+  // The dump needs its entry within half a unit, so a window writes its reward
+  // at the first reversal at half a unit or finer, and the search goes on; a
+  // window that gets no such reversal writes at its end. A load often falls
+  // again before a window's end, and a window after a dump that waited for its
+  // end was closed unwritten by the release.
   // A strobe in states 1 to 7 means at least half a unit of load step, so a
   // smaller target means that the load went back down, and it is not written.
   assign table_write = mode == WINDOW && !capture && !window_release && event_state != '0 && !rewarded
                      && target >= 8'd4
-                     && ((reversal && step_next <= REWARD_STEP && !began_dumped) || window_end);
+                     && ((reversal && step_next <= REWARD_STEP) || window_end);
 
   // Neighbours that were never trained take the target: the one below scaled
   // by the ratio of the slopes, the one above unscaled, since a dump short of
@@ -396,6 +399,7 @@ module gotsag_ctrl #(
       mark           <= '0;
       marked         <= 1'b0;
       drained        <= 1'b0;
+      code_undo      <= '0;
       code_pre       <= '0;
       code_restore   <= '0;
       pre_valid      <= 1'b0;
@@ -460,6 +464,7 @@ module gotsag_ctrl #(
         direction      <= 1'b1;
       end else if (window_release) begin
         mode      <= RELEASE;
+        code_undo <= code;
         code      <= code_restore;
         pre_valid <= 1'b0;
         hold_off  <= 3'd4;
@@ -485,6 +490,7 @@ module gotsag_ctrl #(
           mode <= IDLE;
       end else if (release_start) begin
         mode      <= RELEASE;
+        code_undo <= code;
         code      <= regulating && pre_valid ? code_restore : code - (code >> 2);
         pre_valid <= 1'b0;
         hold_off  <= 3'd4;
@@ -494,7 +500,11 @@ module gotsag_ctrl #(
         hold_off <= 3'd4;
         drained  <= 1'b0;
       end else if (release_end) begin
+        // an undershoot before the OVS has gone quiet means that the load had
+        // not fallen, and the code from before the release comes back
         mode <= IDLE;
+        if (uds_s && ovs_quiet != 2'd2 && code_undo > code)
+          code <= code_undo;
       end else if (mode == IDLE || (mode == RELEASE && drained && hold_off == '0)) begin
         // once the drain has ended a release integrates as idle does
         code <= err ? code_add(code, idle_step) : code_sub(code, idle_step);

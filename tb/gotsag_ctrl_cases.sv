@@ -667,6 +667,78 @@ module gotsag_ctrl_cases;
     report("held_ovs_cut", reason);
   endtask
 
+  // a window after a dump writes its reward at its first reversal at half a
+  // unit or finer, so that a load release before the window's end still teaches
+  task automatic dumped_reward_case;
+    string reason = "";
+    int    writes;
+    bit    reached, released = 1'b0;
+
+    reset_all;
+    below = 1'b1;
+    clocks(30);
+    regulate(20);
+    writes = trained_writes;
+    below = 1'b1;
+    fire(7'b0000011, 30);
+    wait_mode("trained", WINDOW, 10, reached);
+    clocks(3);
+    below = 1'b0;
+    clocks(4);
+    ovs = 1'b1;
+    fork
+      repeat (10 * 20) begin
+        if (trained.mode == RELEASE) released = 1'b1;
+        #1;
+      end
+    join
+    ovs = 1'b0;
+    regulate(20);
+    if (!reached)
+      reason = "no window";
+    else if (!released)
+      reason = "the held OVS was not taken as a release";
+    else if (trained_writes != writes + 1)
+      reason = $sformatf("%0d table writes before the release", trained_writes - writes);
+    report("dumped_reward", reason);
+  endtask
+
+  // a release that meets an undershoot before its OVS has gone quiet was a
+  // wrong guess, and the code from before it comes back
+  task automatic release_undo_case;
+    string reason = "";
+    int    code_before;
+    bit    reached, restored = 1'b0;
+
+    reset_all;
+    below = 1'b1;
+    clocks(30);
+    regulate(20);
+    below = 1'b1;
+    fire(7'b0000111, 30);
+    wait_mode("trained", WINDOW, 10, reached);
+    clocks(4);
+    regulate(40);
+    code_before = int'(trained.code);
+    below = 1'b0;
+    ovs   = 1'b1;
+    clocks(4);
+    if (int'(trained.code) < code_before) restored = 1'b1;
+    ovs   = 1'b0;
+    uds   = 1'b1;
+    below = 1'b1;
+    clocks(4);
+    uds = 1'b0;
+    if (!reached)
+      reason = "no window";
+    else if (!restored)
+      reason = "no release on the held OVS";
+    else if (int'(trained.code) < code_before)
+      reason = $sformatf("code %0d after the undershoot, %0d before the release", trained.code, code_before);
+    regulate(20);
+    report("release_undo", reason);
+  endtask
+
   initial begin
     preload_case;
     handover_case;
@@ -684,6 +756,8 @@ module gotsag_ctrl_cases;
     state0_climb_case;
     short_uds_case;
     held_ovs_case;
+    dumped_reward_case;
+    release_undo_case;
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
