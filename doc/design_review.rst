@@ -236,3 +236,13 @@ the plan, which stands on the pending list (``controller_review``).
      - high
      - The drain acts only in idle after a captured load step, and in release.
      - the model's ripple sequence
+   * - M8
+     - A window after a dump wrote only at its end, and the learn bench's release closed it unwritten first.
+     - high
+     - Every window writes its reward at the first reversal at half a unit or finer, or else at its end.
+     - controller case ``dumped_reward``; ``learn`` (``table_updates``)
+   * - M9
+     - A window release restored the pre-event code under the full load, and the state-0 climb was too slow.
+     - high
+     - A release met by UDS before its OVS has been quiet for two clocks restores the code from before it.
+     - controller case ``release_undo``; the model's step sequence at ss_cold, VIN 1.98 V

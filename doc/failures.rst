@@ -2,9 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the regulator was built, with its cause and the fix that was kept. Model figures
-come from ``make model`` (``python3 model/run.py``) with the parameter files named in each entry. Parameter files
-under ``tests/cases/model_params`` are the model's development set: a square-law unit table scaled to the unit
-currents of the plan and the plan's delay budget, not block runs.
+come from ``make model`` (``python3 model/run.py``). Where an entry names no parameter files they are those of
+``model/params``, taken from block runs of the schematic by ``make params``; the development set, named where it was
+used, is ``tests/cases/model_params``: a square-law unit table scaled to the unit currents of the plan and the plan's
+delay budget, not block runs. Schematic figures name the ``signoff sim`` command that made them.
 
 Loop model and the four-mode controller
 ---------------------------------------
@@ -118,29 +119,92 @@ detector's delay stay open on the pending list.
 Teaching step at VIN 1.98 V (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first step from an empty table droops VOUT to about 0.4 V before its window opens, and at VIN 1.98 V a coarse
-unit gives 0.74 mA, so the climb that starts at one unit for each state reaches 13 units against the 4.7 that
-3.5 mA needs. Repaying the droop's charge needs several units of excess for a few clocks, and the search that then
-has to come down to the load's code swings VOUT between 1.3 V and 1.8 V. At tt the window had written no reward
-before the next strobes and the release, so the measured step found no entry (function 53 mV on the model with the
-extracted parameters). This is the first of the three cases that the plan left to the model, and it stays open.
+The first step from an empty table droops VOUT to 0.2 to 0.6 V before its window moves the code: the strobe reaches
+the controller through the two-flop synchroniser, the capture and the window's start take a clock each, and the
+first climb step comes a clock later, about 100 ns after the strobe in all. At VIN 1.98 V a coarse unit gives
+0.74 mA at tt and the array is nearly a current source, so VOUT moves by about 74 mV a clock for each unit of code
+error, and with three clocks of delay in the loop every search step of half a unit or more swings VOUT across both
+detector thresholds. The teaching window overshoots to 1.8 V, the light load after it is held by the drain at the
+OVS threshold, and the measured step fires no dump. At tt, VIN 1.98 V, the step on the schematic
+(``signoff sim signoff/gotsag.toml step --corner tt --at vdd=1.62,1.98``) drooped 1205 mV and ended 26.7 mV from
+VREF, with no dump unit; the model gives 53.2 mV. Three changes were tried on the model at the six corner and VIN
+pairs, and none was kept:
+
+1. A fresh OVS in idle cuts the code by a fine LSB at once: tt, 1.98 V, 108 mV (53 mV before), and at ff_hot,
+   1.62 V, the measured step lost its dump (488 mV).
+2. The climb of a state with no dump starts at the capture edge, a clock earlier: tt, 1.98 V, 199 mV, and the
+   learning ratio at tt, 1.62 V, rose from 0.54 to 0.65.
+3. The climb starts at the capture edge and adds its first step again at the hand-over: tt, 1.98 V, 78 mV with a
+   4-unit dump, but ss_cold, 1.98 V, 140 mV, ff_hot, 1.98 V, 694 mV of droop, and learning 0.81 at tt, 1.62 V.
+
+The search needs a step that follows the plant's gain at each VIN end, or a VIN-dependent start, which the plan's
+table of units does not give. The row stays open on the pending list.
+
+Table refined only at a window's end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the learn bench the load falls 0.2 us after each step, while a window lasts up to 31 clocks (620 ns). A window
+after a dump wrote its reward only at its end, so the release closed every such window unwritten: one table write in
+eight events, and a learning ratio of 0.603 at tt on the schematic (``signoff sim signoff/gotsag.toml learn --corner
+tt``) against 0.6. Every window now writes at its first reversal at half a unit or finer, as the untrained windows
+already did. With the release undo below, the learning ratio is 0.134 on the model and 0.132 on the schematic
+(2 table writes, same command), and the directed case ``dumped_reward`` checks the write before a release.
+
+Release restored under the full load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A learned dump half a unit above the load held OVS past the window's first six clocks, the window took it for a
+load release and restored the pre-event code under 3.5 mA. VOUT fell to 0.1 V and the state-0 climb, a fine LSB
+doubling to a unit a clock, took 150 ns to catch it (ss_cold, VIN 1.98 V, on the model). A release whose OVS has not
+been quiet for two clocks when UDS comes back was a wrong guess: the code from before the release comes back at
+once. The directed case ``release_undo`` checks it. The step at ss_cold, 1.98 V, on the model went from 695 to
+174 mV with it; it still misses.
 
 Release inside an unsettled window (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A window that began without a dump is still searching 200 ns after its strobe when the learn bench releases the
-load. Its step is still above half a unit and it has written no reward, so the release rule does not apply, and the
-search walks the code down at two units a clock while VOUT sits near 1.6 V for about 150 ns. The first event then
-teaches a wrong entry, and at tt, VIN 1.62 V, the learning ratio on the model was 0.90. This is one of the three cases
-that the plan left to the model, and it stays open.
+A window that began without a dump is still searching when the learn bench releases the load. Its step is still
+above half a unit and it has written no reward, so the release rule does not apply, and the search walks the code
+down at two units a clock while VOUT sits near 1.6 V for 140 to 200 ns. In untrained windows the teaching step's own
+overshoot held OVS for 4 to 9 clocks and a release for 10 to 13 (model, the six corner and VIN pairs), so a rule on
+the held OVS tells them apart only when the walk-down is nearly over. Two rules were tried on the model and broke the
+teaching step (a doubling step down on a held OVS: tt, 1.62 V, droop 131 to 1311 mV; holding the code at its
+pre-event value while OVS is high: 131 to 1232 mV). This stays open.
+
+Light load held at the OVS threshold (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At VIN 1.98 V the code left after a window is often above the 0.5 mA load, and the drain, which holds the main code
+at 0 while the raw OVS is high, then regulates VOUT at the OVS threshold, 25 mV above VREF, while the eighth-LSB
+integral takes microseconds to bring the code down (light-load mean 1.423 V at tt on the schematic, same step run).
+In the model a 2 mA load at 1.98 V cycles through windows at 549.6 mV peak to peak at tt and 240.2 mV at ff_hot.
+This stays open.
+
+Model against the schematic at 2 mA (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt, VIN 1.80 V, the model's ripple run settles to 7.7 mV peak to peak, while the schematic
+(``signoff sim signoff/gotsag.toml ripple --corner tt``) cycles at 359.4 mV and 54 fine LSBs. Both follow each other
+for the first 0.45 us, through the power-up window; the schematic's code then sits 0.2 units above the model's and
+an OVS starts a release cycle that the model does not have. The learn runs agree to within a few millivolts
+through their first four events. The cause is not found yet.
+
+Hand-over edges
+~~~~~~~~~~~~~~~
+
+In the step run at tt, VIN 1.62 V, the 12 dump enables fell within 0.3 ns at the hand-over while the 11 new coarse
+enables rose over 0.6 ns, so the sum of enables dipped by 4.7 units for about 0.3 ns, and the step bench counts that
+as one dump dropout. VOUT moved by less than 1 mV. The edges of the two sets of enables are not matched yet, and this stays on the pending
+list until they are.
 
 Random record (open)
 ~~~~~~~~~~~~~~~~~~~~
 
-In the model's record of 48 load events the worst droop of an event whose entry was trained is 160 to 860 mV and the
-worst error 300 ns after an event is 70 to 450 mV over the corners and VIN ends. Steps that arrive while a window or a
-release is open, partial releases that the pre-event code overshoots, and relaxation cycles between a release and
-the next droop are the main causes. This stays open.
+In the model's record of 48 load events the worst droop of an event whose entry was trained is 141 to 705 mV and the
+worst error 300 ns after an event is 116 to 468 mV over the corners and VIN ends (``make model``). Steps that arrive
+while a window or a release is open, windows trained to less than half a unit by a load that fell inside them,
+restores under a new load, and slope quantisation (state 1, 4 units, used for a 1.6 mA step) are the main causes.
+This stays open.
 
 First cut
 ---------

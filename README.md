@@ -34,26 +34,30 @@ still had to make and adds it to the table entry, so the next event of the same 
 
 ## Results
 
-Every figure below comes from the transistor-level schematic, with the controller's RTL in the loop through
-ngspice's d_cosim, in one whole `signoff run signoff/gotsag.toml` of a clean clone. No block is drawn yet, so no figure comes from an extracted layout,
-and the model is not built yet. Figures that miss their limit stand on the pending list, `signoff/pending`, with
-their reason.
+The figures below come from the whole sign-off run recorded in the Results document (`doc/results.rst`), on the
+transistor-level schematic with estimated wire loads and the controller's RTL in the loop through ngspice's d_cosim.
+No block is drawn yet, so no figure comes from an extracted layout. Figures that miss their limit stand on the
+pending list, `signoff/pending`, with their reason.
 
 | Figure | Limit | Value | Run, corner, netlist |
 |---|---|---|---|
-| step.vout_error_mv | 25 mV | 142.3 mV at VIN 1.62 V, 405.8 mV at 1.98 V (missed) | step, tt, schematic |
-| step.droop_mv | 150 mV | 323.8 mV (missed) | step, tt, VIN 1.62 V, schematic |
-| step.settle_ns | 150 ns | no value, VOUT unsettled at the end (missed) | step, tt, VIN 1.62 V, schematic |
-| learn.droop_ratio | 0.6 | 0.364, 7 table updates | learn, tt, schematic |
-| ripple.ripple_mv | 30 mV | 86.6 mV (missed) | ripple, tt, schematic |
-| ripple.cycle_lsb | 4 LSB | 10 LSB (missed) | ripple, tt, schematic |
+| step.vout_error_mv | 25 mV | 8.6 mV at VIN 1.62 V, 26.7 mV at 1.98 V (missed at 1.98 V) | step, tt, schematic |
+| step.vout_error_mv | 25 mV | 151.7 mV worst, at ff_hot, VIN 1.98 V (missed); 22.2 mV worst at VIN 1.62 V | step, every corner, schematic |
+| step.droop_mv | 150 mV | 114.7 mV; 140.8 mV worst, at ff_hot | step, tt, VIN 1.62 V, schematic |
+| step.settle_ns | 150 ns | 30.7 ns; 50.4 ns worst, at ss_cold | step, tt, VIN 1.62 V, schematic |
+| learn.droop_ratio | 0.6 | 0.132, 2 table writes | learn, tt, schematic |
+| ripple.ripple_mv | 30 mV | 359.4 mV (missed); 13.9 mV at ss_cold, 642.2 mV at ff_hot | ripple, tt, schematic |
+| ripple.cycle_lsb | 4 LSB | 54 LSB (missed); 5 at ss_cold, 90 at ff_hot | ripple, tt, schematic |
 | threshold.uds_in_window | 0.99 | 1.00 of 200 samples | threshold, ss_cold, schematic with mismatch |
-| iq.iq_ua | 200 uA | 86.0 uA | iq, tt, schematic |
-| startup.start_us | 15 us | 9.85 us | startup, tt, schematic |
+| iq.iq_ua | 200 uA | 120.2 uA | iq, tt, schematic |
+| startup.start_us | 15 us | 9.55 us; 14.09 us at ss_cold | startup, tt, schematic |
+| learn.droop_ratio | 0.6 | 0.134 | loop model, tt, VIN 1.80 V |
+| ripple.ripple_mv | 30 mV | 9.8 mV at VIN 1.62 V, 549.6 mV at 1.98 V | loop model, tt |
 
-The Results document (`doc/results.rst`) holds every corner of the recorded run and the CPU time of each bench.
-The first cut regulates at 2 mA at ss_cold and meets its learning, threshold, quiescent-current and start-up rows, but the
-learned dump does not fire in the transistor step runs yet, and the light load is not regulated at VIN 1.98 V.
+At VIN 1.62 V the regulator meets its load-step rows at every corner: the learned dump fires on the measured step
+and the hand-over to the main code settles within 51 ns. At VIN 1.98 V the first step from an empty table does not
+settle, the light load is held at the detector's OVS threshold, and a 2 mA load cycles; the model shows the same
+misses. The Results document holds every corner, the model's table, the detector's spread and the CPU times.
 
 ## Use
 
@@ -61,10 +65,25 @@ The typical load step, which builds the controller library and prints the step's
 
     make step
 
-The tests, which build everything, run the measurement and controller tests, and then `signoff run` on every
-configuration in `signoff/`:
+The tests, which build everything, run the measurement, model and controller tests, and then `signoff run` on
+every configuration in `signoff/`:
 
     make test
+
+The loop model at every corner and VIN end, in seconds (`--plots` on `model/run.py` draws VOUT, the load and the
+unit counts of each run):
+
+    make model
+
+The model's parameters, from block runs of the schematic, and the detector's spread over 200 mismatch samples at
+each corner:
+
+    make params
+    make thresholds
+
+One bench at one corner, for example:
+
+    signoff sim signoff/gotsag.toml step --corner tt
 
 ## Tools
 
@@ -79,7 +98,8 @@ verdict `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 |---|---|
 | spice/ | one hand-written subcircuit a file, with the reason for each size beside the device |
 | rtl/ | the controller and its one-vector cosimulation wrapper |
-| bench/ | the ngspice decks, the controller harness and the measurement script |
+| bench/ | the ngspice decks, the controller harness, the measurement script and the detector spread script |
+| model/ | the loop model: the controller's RTL with a real-number plant, its parameter extraction and parameters |
 | tb/ | directed tests of the controller's sequences |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and results |
