@@ -205,6 +205,21 @@ module gotsag_ctrl_cases;
 
   localparam int IDLE = 0, CAPTURE = 1, WINDOW = 2, RELEASE = 3;
 
+  // the trained controller after reset, 30 clocks below VREF and 20 of regulation
+  task automatic settle_trained;
+    reset_all;
+    below = 1'b1;
+    clocks(30);
+    regulate(20);
+  endtask
+
+  // a load step on the trained controller, up to the start of its window
+  task automatic trained_event(input logic [6:0] code, input int uds_ns, output bit reached);
+    below = 1'b1;
+    fire(code, uds_ns);
+    wait_mode("trained", WINDOW, 10, reached);
+  endtask
+
   // reset loads the preload, entries that are not zero count as trained
   task automatic preload_case;
     string reason = "";
@@ -267,18 +282,14 @@ module gotsag_ctrl_cases;
     report("handover", reason);
   endtask
 
-  // a slow droop opens a window with no dump and no table write
-  task automatic state0_case;
-    string reason = "";
-    int    start, writes, peak_dump;
-    bit    reached;
-
+  // a slow droop (state 0) on the trained controller, three clocks into its window
+  task automatic state0_droop(output int start, output int writes, output int peak_dump, output bit reached);
     reset_all;
     regulate(20);
-    start  = int'(trained.code);
-    writes = trained_writes;
+    start     = int'(trained.code);
+    writes    = trained_writes;
     peak_dump = 0;
-    below = 1'b1;
+    below     = 1'b1;
     fire(7'b0000000, 100);
     fork
       repeat (200) begin
@@ -288,6 +299,15 @@ module gotsag_ctrl_cases;
       wait_mode("trained", WINDOW, 10, reached);
     join
     clocks(3);
+  endtask
+
+  // a slow droop opens a window with no dump and no table write
+  task automatic state0_case;
+    string reason = "";
+    int    start, writes, peak_dump;
+    bit    reached;
+
+    state0_droop(start, writes, peak_dump, reached);
     if (!reached)
       reason = "no window";
     else if (peak_dump != 0)
@@ -345,9 +365,7 @@ module gotsag_ctrl_cases;
     reset_all;
     regulate(20);
     old_entry = int'(trained.entry[2]);
-    below = 1'b1;
-    fire(7'b0000011, 30);
-    wait_mode("trained", WINDOW, 10, reached);
+    trained_event(7'b0000011, 30, reached);
     code_pre_seen = int'(trained.code_pre);
     // a short climb then regulation: the target lands a few LSBs above the entry
     clocks(3);
@@ -405,9 +423,7 @@ module gotsag_ctrl_cases;
     reset_all;
     regulate(20);
     writes = trained_writes;
-    below = 1'b1;
-    fire(7'b0000001, 30);
-    wait_mode("trained", WINDOW, 10, reached);
+    trained_event(7'b0000001, 30, reached);
     clocks(5);
     captures  = trained_captures;
     code_seen = int'(trained.code);
@@ -436,10 +452,7 @@ module gotsag_ctrl_cases;
     string reason = "";
     int    drained = 0;
 
-    reset_all;
-    below = 1'b1;
-    clocks(30);
-    regulate(20);
+    settle_trained;
     below = 1'b1;
     fire(7'b0001111, 10);
     #8;
@@ -468,13 +481,8 @@ module gotsag_ctrl_cases;
     int    code_pre, pre_level, level_at_ovs, level_after;
     bit    reached, loaded = 1'b0;
 
-    reset_all;
-    below = 1'b1;
-    clocks(30);
-    regulate(20);
-    below = 1'b1;
-    fire(7'b0000111, 30);
-    wait_mode("trained", WINDOW, 10, reached);
+    settle_trained;
+    trained_event(7'b0000111, 30, reached);
     below = 1'b1;
     clocks(4);
     regulate(40);
@@ -520,13 +528,8 @@ module gotsag_ctrl_cases;
     int    level_before, level_during, level_after;
     bit    reached;
 
-    reset_all;
-    below = 1'b1;
-    clocks(30);
-    regulate(20);
-    below = 1'b1;
-    fire(7'b0000111, 30);
-    wait_mode("trained", WINDOW, 10, reached);
+    settle_trained;
+    trained_event(7'b0000111, 30, reached);
     clocks(4);
     regulate(40);
     level_before = trained_main;
@@ -594,23 +597,10 @@ module gotsag_ctrl_cases;
   // a slow droop climbs from one fine LSB, doubling, with no dump and no write
   task automatic state0_climb_case;
     string reason = "";
-    int    start, writes, peak_dump = 0;
+    int    start, writes, peak_dump;
     bit    reached;
 
-    reset_all;
-    regulate(20);
-    start  = int'(trained.code);
-    writes = trained_writes;
-    below  = 1'b1;
-    fire(7'b0000000, 100);
-    fork
-      repeat (200) begin
-        if ($countones(trained_dump) > peak_dump) peak_dump = $countones(trained_dump);
-        #1;
-      end
-      wait_mode("trained", WINDOW, 10, reached);
-    join
-    clocks(3);
+    state0_droop(start, writes, peak_dump, reached);
     if (!reached)
       reason = "no window";
     else if (peak_dump != 0)
@@ -674,14 +664,9 @@ module gotsag_ctrl_cases;
     int    writes;
     bit    reached, released = 1'b0;
 
-    reset_all;
-    below = 1'b1;
-    clocks(30);
-    regulate(20);
+    settle_trained;
     writes = trained_writes;
-    below = 1'b1;
-    fire(7'b0000011, 30);
-    wait_mode("trained", WINDOW, 10, reached);
+    trained_event(7'b0000011, 30, reached);
     clocks(3);
     below = 1'b0;
     clocks(4);
@@ -710,13 +695,8 @@ module gotsag_ctrl_cases;
     int    code_before;
     bit    reached, restored = 1'b0;
 
-    reset_all;
-    below = 1'b1;
-    clocks(30);
-    regulate(20);
-    below = 1'b1;
-    fire(7'b0000111, 30);
-    wait_mode("trained", WINDOW, 10, reached);
+    settle_trained;
+    trained_event(7'b0000111, 30, reached);
     clocks(4);
     regulate(40);
     code_before = int'(trained.code);
