@@ -77,8 +77,6 @@ module gotsag_ctrl #(
   logic [2:0]  accumulator;
   logic        armed;
   logic [4:0]  err_age;
-  logic [3:0]  err_run;
-  logic        err_last;
   logic        regulating;
   phase_t      phase;
   logic [10:0] step;
@@ -341,12 +339,8 @@ module gotsag_ctrl #(
       dump_reg    <= '0;
     end
 
-  // Idle integral: an eighth of a fine LSB a clock, doubling every clock from
-  // the sixth without a reversal of err up to a unit, so that a code left far
-  // from the load is caught up in tens of clocks rather than microseconds.
-  logic [10:0] idle_step;
-
-  assign idle_step = 11'd1;
+  // idle integral: an eighth of a fine LSB a clock
+  localparam logic [10:0] IDLE_STEP = 11'd1;
 
   // output coding: the drain holds the main code at 0 while the raw OVS is
   // high, through the same combinational budget as the dump
@@ -381,8 +375,6 @@ module gotsag_ctrl #(
       armed          <= 1'b0;
       qclr           <= 1'b1;
       err_age        <= REGULATING_CLOCKS;
-      err_run        <= '0;
-      err_last       <= 1'b0;
       regulating     <= 1'b0;
       phase          <= CLIMB;
       step           <= COARSE_STEP;
@@ -408,8 +400,6 @@ module gotsag_ctrl #(
       accumulator <= sum_fraction[2:0];
       written     <= table_write;
       err_age     <= err ? '0 : (err_age == REGULATING_CLOCKS ? err_age : err_age + 5'd1);
-      err_last    <= err;
-      err_run     <= err != err_last ? '0 : (err_run == 4'd15 ? err_run : err_run + 4'd1);
       regulating  <= err_age < REGULATING_CLOCKS && !ovs_s;
       uds_held    <= !uds_s ? '0 : (uds_held == 2'd2 ? uds_held : uds_held + 2'd1);
       ovs_held    <= !ovs_s ? '0 : (ovs_held == 2'd2 ? ovs_held : ovs_held + 2'd1);
@@ -507,7 +497,7 @@ module gotsag_ctrl #(
           code <= code_undo;
       end else if (mode == IDLE || (mode == RELEASE && drained && hold_off == '0)) begin
         // once the drain has ended a release integrates as idle does
-        code <= err ? code_add(code, idle_step) : code_sub(code, idle_step);
+        code <= err ? code_add(code, IDLE_STEP) : code_sub(code, IDLE_STEP);
       end
     end
 
