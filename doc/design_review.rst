@@ -25,8 +25,9 @@ First review
      - high
      - The capture sequence is fixed: the state, the dump count and the main code are registered at the first edge
        that sees the synchronised ready, and the quantizer is cleared only after that.
-     - ``step`` prints ``dump_dropouts`` (must be 0); controller case ``handover``; the self-checking bench
-       (pending)
+     - ``step`` prints ``dump_dropouts`` (must be 0; 1 at VIN 1.62 V in the whole sign-off run, from a 0.3 ns
+       dip of the enables at the hand-over, on the pending list as ``handover_edges``); controller case
+       ``handover``; the self-checking bench (pending)
    * - 2
      - An overshoot inside the reward window closed the event without a table write. From an empty table the coarse
        search always overshoots, so the table never learned.
@@ -143,7 +144,7 @@ loop model (``make model``). The first controller and the changes found in its s
    * - 16
      - The step bench took about 8 min and learn 17.4 min against budgets of 4 and 8.
      - medium
-     - Shorter sequences: step 1.9 us, learn 3.6 us.
+     - Shorter sequences: step 1.9 us, learn 3.7 us.
      - CPU times in the results
    * - 17
      - ``.ci/run`` did not install Icarus, which the controller's directed cases need.
