@@ -43,71 +43,73 @@ adac [ d31_l d30_l d29_l d28_l d27_l d26_l d25_l d24_l d23_l d22_l d21_l d20_l d
 + c10_a c9_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a f7_a f6_a f5_a f4_a f3_a f2_a f1_a
 + f0_a qclr_a written_a ] gotsag_dac
 
-* controller output cells
-xbd0 d0_a vss vss vin vin d0 sky130_fd_sc_hd__buf_1
-xbd1 d1_a vss vss vin vin d1 sky130_fd_sc_hd__buf_1
-xbd2 d2_a vss vss vin vin d2 sky130_fd_sc_hd__buf_1
-xbd3 d3_a vss vss vin vin d3 sky130_fd_sc_hd__buf_1
-xbd4 d4_a vss vss vin vin d4 sky130_fd_sc_hd__buf_1
-xbd5 d5_a vss vss vin vin d5 sky130_fd_sc_hd__buf_1
-xbd6 d6_a vss vss vin vin d6 sky130_fd_sc_hd__buf_1
-xbd7 d7_a vss vss vin vin d7 sky130_fd_sc_hd__buf_1
-xbd8 d8_a vss vss vin vin d8 sky130_fd_sc_hd__buf_1
-xbd9 d9_a vss vss vin vin d9 sky130_fd_sc_hd__buf_1
-xbd10 d10_a vss vss vin vin d10 sky130_fd_sc_hd__buf_1
-xbd11 d11_a vss vss vin vin d11 sky130_fd_sc_hd__buf_1
-xbd12 d12_a vss vss vin vin d12 sky130_fd_sc_hd__buf_1
-xbd13 d13_a vss vss vin vin d13 sky130_fd_sc_hd__buf_1
-xbd14 d14_a vss vss vin vin d14 sky130_fd_sc_hd__buf_1
-xbd15 d15_a vss vss vin vin d15 sky130_fd_sc_hd__buf_1
-xbd16 d16_a vss vss vin vin d16 sky130_fd_sc_hd__buf_1
-xbd17 d17_a vss vss vin vin d17 sky130_fd_sc_hd__buf_1
-xbd18 d18_a vss vss vin vin d18 sky130_fd_sc_hd__buf_1
-xbd19 d19_a vss vss vin vin d19 sky130_fd_sc_hd__buf_1
-xbd20 d20_a vss vss vin vin d20 sky130_fd_sc_hd__buf_1
-xbd21 d21_a vss vss vin vin d21 sky130_fd_sc_hd__buf_1
-xbd22 d22_a vss vss vin vin d22 sky130_fd_sc_hd__buf_1
-xbd23 d23_a vss vss vin vin d23 sky130_fd_sc_hd__buf_1
-xbd24 d24_a vss vss vin vin d24 sky130_fd_sc_hd__buf_1
-xbd25 d25_a vss vss vin vin d25 sky130_fd_sc_hd__buf_1
-xbd26 d26_a vss vss vin vin d26 sky130_fd_sc_hd__buf_1
-xbd27 d27_a vss vss vin vin d27 sky130_fd_sc_hd__buf_1
-xbd28 d28_a vss vss vin vin d28 sky130_fd_sc_hd__buf_1
-xbd29 d29_a vss vss vin vin d29 sky130_fd_sc_hd__buf_1
-xbd30 d30_a vss vss vin vin d30 sky130_fd_sc_hd__buf_1
-xbd31 d31_a vss vss vin vin d31 sky130_fd_sc_hd__buf_1
-xbc0 c0_a vss vss vin vin c0 sky130_fd_sc_hd__buf_1
-xbc1 c1_a vss vss vin vin c1 sky130_fd_sc_hd__buf_1
-xbc2 c2_a vss vss vin vin c2 sky130_fd_sc_hd__buf_1
-xbc3 c3_a vss vss vin vin c3 sky130_fd_sc_hd__buf_1
-xbc4 c4_a vss vss vin vin c4 sky130_fd_sc_hd__buf_1
-xbc5 c5_a vss vss vin vin c5 sky130_fd_sc_hd__buf_1
-xbc6 c6_a vss vss vin vin c6 sky130_fd_sc_hd__buf_1
-xbc7 c7_a vss vss vin vin c7 sky130_fd_sc_hd__buf_1
-xbc8 c8_a vss vss vin vin c8 sky130_fd_sc_hd__buf_1
-xbc9 c9_a vss vss vin vin c9 sky130_fd_sc_hd__buf_1
-xbc10 c10_a vss vss vin vin c10 sky130_fd_sc_hd__buf_1
-xbc11 c11_a vss vss vin vin c11 sky130_fd_sc_hd__buf_1
-xbc12 c12_a vss vss vin vin c12 sky130_fd_sc_hd__buf_1
-xbc13 c13_a vss vss vin vin c13 sky130_fd_sc_hd__buf_1
-xbc14 c14_a vss vss vin vin c14 sky130_fd_sc_hd__buf_1
-xbc15 c15_a vss vss vin vin c15 sky130_fd_sc_hd__buf_1
-xbc16 c16_a vss vss vin vin c16 sky130_fd_sc_hd__buf_1
-xbc17 c17_a vss vss vin vin c17 sky130_fd_sc_hd__buf_1
-xbc18 c18_a vss vss vin vin c18 sky130_fd_sc_hd__buf_1
-xbc19 c19_a vss vss vin vin c19 sky130_fd_sc_hd__buf_1
-xbc20 c20_a vss vss vin vin c20 sky130_fd_sc_hd__buf_1
-xbc21 c21_a vss vss vin vin c21 sky130_fd_sc_hd__buf_1
-xbc22 c22_a vss vss vin vin c22 sky130_fd_sc_hd__buf_1
-xbc23 c23_a vss vss vin vin c23 sky130_fd_sc_hd__buf_1
-xbf0 f0_a vss vss vin vin f0 sky130_fd_sc_hd__buf_1
-xbf1 f1_a vss vss vin vin f1 sky130_fd_sc_hd__buf_1
-xbf2 f2_a vss vss vin vin f2 sky130_fd_sc_hd__buf_1
-xbf3 f3_a vss vss vin vin f3 sky130_fd_sc_hd__buf_1
-xbf4 f4_a vss vss vin vin f4 sky130_fd_sc_hd__buf_1
-xbf5 f5_a vss vss vin vin f5 sky130_fd_sc_hd__buf_1
-xbf6 f6_a vss vss vin vin f6 sky130_fd_sc_hd__buf_1
-xbf7 f7_a vss vss vin vin f7 sky130_fd_sc_hd__buf_1
+* controller output cells: clkbuf_2, whose rising and falling edges cross half the supply within 10 ps
+* of each other into a unit's enable (buf_1: 60 ps apart, and its rise 2.6 times slower than its fall),
+* so that at the hand-over the dump's falling enables and the main code's rising ones meet
+xbd0 d0_a vss vss vin vin d0 sky130_fd_sc_hd__clkbuf_2
+xbd1 d1_a vss vss vin vin d1 sky130_fd_sc_hd__clkbuf_2
+xbd2 d2_a vss vss vin vin d2 sky130_fd_sc_hd__clkbuf_2
+xbd3 d3_a vss vss vin vin d3 sky130_fd_sc_hd__clkbuf_2
+xbd4 d4_a vss vss vin vin d4 sky130_fd_sc_hd__clkbuf_2
+xbd5 d5_a vss vss vin vin d5 sky130_fd_sc_hd__clkbuf_2
+xbd6 d6_a vss vss vin vin d6 sky130_fd_sc_hd__clkbuf_2
+xbd7 d7_a vss vss vin vin d7 sky130_fd_sc_hd__clkbuf_2
+xbd8 d8_a vss vss vin vin d8 sky130_fd_sc_hd__clkbuf_2
+xbd9 d9_a vss vss vin vin d9 sky130_fd_sc_hd__clkbuf_2
+xbd10 d10_a vss vss vin vin d10 sky130_fd_sc_hd__clkbuf_2
+xbd11 d11_a vss vss vin vin d11 sky130_fd_sc_hd__clkbuf_2
+xbd12 d12_a vss vss vin vin d12 sky130_fd_sc_hd__clkbuf_2
+xbd13 d13_a vss vss vin vin d13 sky130_fd_sc_hd__clkbuf_2
+xbd14 d14_a vss vss vin vin d14 sky130_fd_sc_hd__clkbuf_2
+xbd15 d15_a vss vss vin vin d15 sky130_fd_sc_hd__clkbuf_2
+xbd16 d16_a vss vss vin vin d16 sky130_fd_sc_hd__clkbuf_2
+xbd17 d17_a vss vss vin vin d17 sky130_fd_sc_hd__clkbuf_2
+xbd18 d18_a vss vss vin vin d18 sky130_fd_sc_hd__clkbuf_2
+xbd19 d19_a vss vss vin vin d19 sky130_fd_sc_hd__clkbuf_2
+xbd20 d20_a vss vss vin vin d20 sky130_fd_sc_hd__clkbuf_2
+xbd21 d21_a vss vss vin vin d21 sky130_fd_sc_hd__clkbuf_2
+xbd22 d22_a vss vss vin vin d22 sky130_fd_sc_hd__clkbuf_2
+xbd23 d23_a vss vss vin vin d23 sky130_fd_sc_hd__clkbuf_2
+xbd24 d24_a vss vss vin vin d24 sky130_fd_sc_hd__clkbuf_2
+xbd25 d25_a vss vss vin vin d25 sky130_fd_sc_hd__clkbuf_2
+xbd26 d26_a vss vss vin vin d26 sky130_fd_sc_hd__clkbuf_2
+xbd27 d27_a vss vss vin vin d27 sky130_fd_sc_hd__clkbuf_2
+xbd28 d28_a vss vss vin vin d28 sky130_fd_sc_hd__clkbuf_2
+xbd29 d29_a vss vss vin vin d29 sky130_fd_sc_hd__clkbuf_2
+xbd30 d30_a vss vss vin vin d30 sky130_fd_sc_hd__clkbuf_2
+xbd31 d31_a vss vss vin vin d31 sky130_fd_sc_hd__clkbuf_2
+xbc0 c0_a vss vss vin vin c0 sky130_fd_sc_hd__clkbuf_2
+xbc1 c1_a vss vss vin vin c1 sky130_fd_sc_hd__clkbuf_2
+xbc2 c2_a vss vss vin vin c2 sky130_fd_sc_hd__clkbuf_2
+xbc3 c3_a vss vss vin vin c3 sky130_fd_sc_hd__clkbuf_2
+xbc4 c4_a vss vss vin vin c4 sky130_fd_sc_hd__clkbuf_2
+xbc5 c5_a vss vss vin vin c5 sky130_fd_sc_hd__clkbuf_2
+xbc6 c6_a vss vss vin vin c6 sky130_fd_sc_hd__clkbuf_2
+xbc7 c7_a vss vss vin vin c7 sky130_fd_sc_hd__clkbuf_2
+xbc8 c8_a vss vss vin vin c8 sky130_fd_sc_hd__clkbuf_2
+xbc9 c9_a vss vss vin vin c9 sky130_fd_sc_hd__clkbuf_2
+xbc10 c10_a vss vss vin vin c10 sky130_fd_sc_hd__clkbuf_2
+xbc11 c11_a vss vss vin vin c11 sky130_fd_sc_hd__clkbuf_2
+xbc12 c12_a vss vss vin vin c12 sky130_fd_sc_hd__clkbuf_2
+xbc13 c13_a vss vss vin vin c13 sky130_fd_sc_hd__clkbuf_2
+xbc14 c14_a vss vss vin vin c14 sky130_fd_sc_hd__clkbuf_2
+xbc15 c15_a vss vss vin vin c15 sky130_fd_sc_hd__clkbuf_2
+xbc16 c16_a vss vss vin vin c16 sky130_fd_sc_hd__clkbuf_2
+xbc17 c17_a vss vss vin vin c17 sky130_fd_sc_hd__clkbuf_2
+xbc18 c18_a vss vss vin vin c18 sky130_fd_sc_hd__clkbuf_2
+xbc19 c19_a vss vss vin vin c19 sky130_fd_sc_hd__clkbuf_2
+xbc20 c20_a vss vss vin vin c20 sky130_fd_sc_hd__clkbuf_2
+xbc21 c21_a vss vss vin vin c21 sky130_fd_sc_hd__clkbuf_2
+xbc22 c22_a vss vss vin vin c22 sky130_fd_sc_hd__clkbuf_2
+xbc23 c23_a vss vss vin vin c23 sky130_fd_sc_hd__clkbuf_2
+xbf0 f0_a vss vss vin vin f0 sky130_fd_sc_hd__clkbuf_2
+xbf1 f1_a vss vss vin vin f1 sky130_fd_sc_hd__clkbuf_2
+xbf2 f2_a vss vss vin vin f2 sky130_fd_sc_hd__clkbuf_2
+xbf3 f3_a vss vss vin vin f3 sky130_fd_sc_hd__clkbuf_2
+xbf4 f4_a vss vss vin vin f4 sky130_fd_sc_hd__clkbuf_2
+xbf5 f5_a vss vss vin vin f5 sky130_fd_sc_hd__clkbuf_2
+xbf6 f6_a vss vss vin vin f6 sky130_fd_sc_hd__clkbuf_2
+xbf7 f7_a vss vss vin vin f7 sky130_fd_sc_hd__clkbuf_2
 xbqclr qclr_a vss vss vin vin qclr sky130_fd_sc_hd__buf_1
 xbwritten written_a vss vss vin vin written sky130_fd_sc_hd__buf_1
 

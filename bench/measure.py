@@ -104,16 +104,24 @@ def settling(time, vout, step_at, final_start, final_stop, band=BAND):
     return float(time[chosen][last + 1] - step_at)
 
 
-def dropouts(time, units, start, stop, within=2e-9, least=2):
-    """Falls of the on-unit count by `least` units or more within `within` seconds: a dump lost, not a search step."""
+def dropouts(time, dump, delivered, start, stop, least=2, within=2e-9, after=1e-9):
+    """Dump units lost: falls of the dump by `least` units or more within `within` that the main code did not take
+    over, so that the delivered units (dump, coarse, and fine at an eighth) `after` the fall stand `least` or more
+    below their level before it. A search step moves no dump, and the hand-over is neutral within half a unit."""
     chosen = window(time, start, stop)
-    t, n = time[chosen], np.round(units[chosen])
+    t, d = time[chosen], dump[chosen]
     count, index = 0, 0
     while index < len(t):
         later = np.nonzero((t > t[index]) & (t <= t[index] + within))[0]
-        if later.size and n[index] - n[later].min() >= least:
-            count += 1
-            index = later[np.argmin(n[later])] + 1
+        if later.size and d[index] - d[later].min() >= least:
+            # the fall begins within `within` of this sample and lasts at most as long
+            span = np.nonzero((t > t[index]) & (t <= t[index] + 2 * within))[0]
+            end = span[np.argmin(d[span])]
+            before = float(np.interp(t[index], time, delivered))
+            settled = float(np.interp(t[end] + after, time, delivered))
+            if before - settled >= least:
+                count += 1
+            index = end + 1
         else:
             index += 1
     return count
@@ -145,7 +153,7 @@ def step_figures(waves, supply):
     light = (step_at - quiet, step_at)
     heavy = (time[-1] - quiet, time[-1])
     light_mean, heavy_mean = mean_over(time, vout, *light), mean_over(time, vout, *heavy)
-    units = waves["ndump"] + waves["ncoarse"]
+    delivered = waves["ndump"] + waves["ncoarse"] + waves["nfine"] / 8
     try:
         settle = 1e9 * settling(time, vout, step_at, *heavy)
     except MeasureError as error:
@@ -160,7 +168,7 @@ def step_figures(waves, supply):
         "vout_heavy_v": heavy_mean,
         "light_ripple_mv": 1e3 * peak_to_peak(time, vout, *light),
         "idle_events": count_pulses(time, waves["uds"], supply, *light) + count_pulses(time, waves["ovs"], supply, *light),
-        "dump_dropouts": dropouts(time, units, step_at, step_at + quiet),
+        "dump_dropouts": dropouts(time, waves["ndump"], delivered, step_at, step_at + quiet),
         "dump_units": float(np.round(waves["ndump"][window(time, step_at, step_at + 50e-9)].max())),
         "iload_light_ma": 1e3 * mean_over(time, load, *light),
         "iload_heavy_ma": 1e3 * mean_over(time, load, *heavy),
@@ -228,7 +236,7 @@ def startup_figures(waves):
 
 
 BENCHES = {
-    "step": (["time", "vout", "iload", "uds", "ovs", "ndump", "ncoarse"], lambda waves, supply: step_figures(waves, supply)),
+    "step": (["time", "vout", "iload", "uds", "ovs", "ndump", "ncoarse", "nfine"], lambda waves, supply: step_figures(waves, supply)),
     "learn": (["time", "vout", "iload", "written"], lambda waves, supply: learn_figures(waves, supply)),
     "ripple": (["time", "vout", "iload", "uds", "ovs", "ncoarse", "nfine"], lambda waves, supply: ripple_figures(waves, supply)),
     "iq": (["time", "ivin", "ivref"], lambda waves, supply: iq_figures(waves)),

@@ -35,6 +35,6 @@ let uds = v(xdut.uds)
 let ovs = v(xdut.ovs)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vout iload uds ovs ndump ncoarse
+wrdata step.txt vout iload uds ovs ndump ncoarse nfine
 .endc
 .end

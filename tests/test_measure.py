@@ -49,8 +49,9 @@ def step_waves(light=1.40, heavy=1.40, depth=0.1, units_fall=0):
     ncoarse = np.where(time >= 1.93e-6, 14.0, 2.0)
     if units_fall:
         ndump = np.where((time > 1.91e-6) & (time < 1.93e-6), 12.0 - units_fall, ndump)
+    nfine = np.where(time >= 1.93e-6, 4.0, 0.0)
     return {"time": time, "vout": vout, "iload": load, "uds": pulse(time, 1.65e-6, 5e-9), "ovs": 0 * time,
-            "ndump": ndump, "ncoarse": ncoarse}
+            "ndump": ndump, "ncoarse": ncoarse, "nfine": nfine}
 
 
 def test_edges_find_the_direction_asked():
@@ -109,12 +110,43 @@ def test_a_lost_dump_counts_as_a_dropout():
     assert measure.step_figures(step_waves(units_fall=10), SUPPLY)["dump_dropouts"] == 1
 
 
+def handover(time, at, dump=12.0, taken=12.0, overlap=0.0, edge=0.1e-9):
+    """A dump that falls at `at` while the coarse units rise by `taken`, `overlap` seconds early, over `edge`."""
+    ndump = dump * (1 - np.clip((time - at) / edge, 0, 1)) * (time > at - 100e-9)
+    ncoarse = 2 + taken * np.clip((time - at + overlap) / edge, 0, 1)
+    return ndump, ncoarse
+
+
 def test_search_steps_of_one_unit_are_no_dropout():
-    time = np.arange(0, 400e-9, 0.1e-9)
-    units = 20 - np.floor(time / 20e-9)
-    assert measure.dropouts(time, units, 0, 400e-9) == 0
-    units[(time > 100e-9) & (time < 101e-9)] -= 5
-    assert measure.dropouts(time, units, 0, 400e-9) == 1
+    time = np.arange(0, 400e-9, 0.01e-9)
+    coarse = 20 - np.floor(time / 20e-9)
+    coarse[(time > 100e-9) & (time < 101e-9)] -= 5
+    assert measure.dropouts(time, 0 * time, coarse, 0, 400e-9) == 0
+
+
+def test_a_handover_with_an_overlap_loses_nothing():
+    time = np.arange(0, 400e-9, 0.01e-9)
+    ndump, ncoarse = handover(time, 200e-9, overlap=0.05e-9)
+    assert measure.dropouts(time, ndump, ndump + ncoarse, 0, 400e-9) == 0
+    ndump, ncoarse = handover(time, 200e-9, overlap=-0.05e-9)
+    assert measure.dropouts(time, ndump, ndump + ncoarse, 0, 400e-9) == 0
+
+
+def test_a_handover_that_takes_too_little_is_a_dropout():
+    time = np.arange(0, 400e-9, 0.01e-9)
+    ndump, ncoarse = handover(time, 200e-9, taken=9.0)
+    assert measure.dropouts(time, ndump, ndump + ncoarse, 0, 400e-9) == 1
+    # one unit short, the hand-over's rounding, is no dropout
+    ndump, ncoarse = handover(time, 200e-9, taken=11.0)
+    assert measure.dropouts(time, ndump, ndump + ncoarse, 0, 400e-9) == 0
+
+
+def test_fine_units_count_an_eighth_in_the_handover():
+    time = np.arange(0, 400e-9, 0.01e-9)
+    ndump, ncoarse = handover(time, 200e-9, dump=12.0, taken=10.0)
+    nfine = 8.0 * (time >= 200e-9)
+    assert measure.dropouts(time, ndump, ndump + ncoarse + nfine / 8, 0, 400e-9) == 0
+    assert measure.dropouts(time, ndump, ndump + ncoarse, 0, 400e-9) == 1
 
 
 def test_learn_ratio_and_updates():
