@@ -24,9 +24,9 @@ XMP5A iovs vgsp vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 XMP5B iovs vgsp vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16u/2u: unit
 
 * start-up
-XMS1A kick nbias pull vin sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/20u: weak pull-up, nearly off once nbias is up
-XMS1B pull nbias vin vin sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/20u: second half of the pull-up
-XMS2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/1u: outpulls xms1 by 100x once nbias is up
+XMS1A kick nbias pull vin sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/5u: pull-up, with xms1b 1u/10u, keeps kick above half of VIN until nbias reaches 0.56 to 0.65 V
+XMS1B pull nbias vin vin sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/5u: second half of the pull-up
+XMS2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/4u: outpulls xms1 only near the running nbias (0.84 to 0.90 V), not at the 0.5 V that the ramp of VIN leaves
 XMS3 pbias kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.5u: injects current while kick is high, off with kick at 0
 
 .ends gotsag_bias
