@@ -11,20 +11,35 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim step test model params thresholds clean
+.PHONY: all cosim layout layout-plot step test model params thresholds clean
 
-all: cosim
+all: cosim layout
 
 # the typical load step and its figures
 step: cosim
 	signoff sim signoff/gotsag.toml step --corner tt
 
 # measurement and controller tests, then every sign-off configuration
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 cosim: $(COSIM_DIR)/gotsag_cosim.so
+
+# the pass array, drawn by Magic from the kit's device generators
+LAYOUT_DIR := build/layout
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_DIR)/gotsag_pass_array.gds
+
+$(LAYOUT_DIR)/gotsag_pass_array.gds: layout/gotsag_pass_array.tcl
+	mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gotsag_pass_array.tcl > $(LAYOUT_DIR)/magic.log 2>&1
+	test -f $@ || { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
+
+# the layout picture in doc/, from the GDS
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py --gds $(LAYOUT_DIR)/gotsag_pass_array.gds doc/pass_array_layout.png
 
 # the loop model at every corner and VIN end, then the rows held at tt and VIN 1.80 V;
 # MODEL_PARAMS names another parameter folder

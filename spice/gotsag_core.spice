@@ -48,68 +48,4 @@ cw_q3 q3 vss 8f $ estimated wire load
 cw_q4 q4 vss 8f $ estimated wire load
 cw_q5 q5 vss 8f $ estimated wire load
 cw_q6 q6 vss 8f $ estimated wire load
-cw_d0 d0 vss 12f $ estimated wire load
-cw_d1 d1 vss 12f $ estimated wire load
-cw_d2 d2 vss 12f $ estimated wire load
-cw_d3 d3 vss 12f $ estimated wire load
-cw_d4 d4 vss 12f $ estimated wire load
-cw_d5 d5 vss 12f $ estimated wire load
-cw_d6 d6 vss 12f $ estimated wire load
-cw_d7 d7 vss 12f $ estimated wire load
-cw_d8 d8 vss 12f $ estimated wire load
-cw_d9 d9 vss 12f $ estimated wire load
-cw_d10 d10 vss 12f $ estimated wire load
-cw_d11 d11 vss 12f $ estimated wire load
-cw_d12 d12 vss 12f $ estimated wire load
-cw_d13 d13 vss 12f $ estimated wire load
-cw_d14 d14 vss 12f $ estimated wire load
-cw_d15 d15 vss 12f $ estimated wire load
-cw_d16 d16 vss 12f $ estimated wire load
-cw_d17 d17 vss 12f $ estimated wire load
-cw_d18 d18 vss 12f $ estimated wire load
-cw_d19 d19 vss 12f $ estimated wire load
-cw_d20 d20 vss 12f $ estimated wire load
-cw_d21 d21 vss 12f $ estimated wire load
-cw_d22 d22 vss 12f $ estimated wire load
-cw_d23 d23 vss 12f $ estimated wire load
-cw_d24 d24 vss 12f $ estimated wire load
-cw_d25 d25 vss 12f $ estimated wire load
-cw_d26 d26 vss 12f $ estimated wire load
-cw_d27 d27 vss 12f $ estimated wire load
-cw_d28 d28 vss 12f $ estimated wire load
-cw_d29 d29 vss 12f $ estimated wire load
-cw_d30 d30 vss 12f $ estimated wire load
-cw_d31 d31 vss 12f $ estimated wire load
-cw_c0 c0 vss 12f $ estimated wire load
-cw_c1 c1 vss 12f $ estimated wire load
-cw_c2 c2 vss 12f $ estimated wire load
-cw_c3 c3 vss 12f $ estimated wire load
-cw_c4 c4 vss 12f $ estimated wire load
-cw_c5 c5 vss 12f $ estimated wire load
-cw_c6 c6 vss 12f $ estimated wire load
-cw_c7 c7 vss 12f $ estimated wire load
-cw_c8 c8 vss 12f $ estimated wire load
-cw_c9 c9 vss 12f $ estimated wire load
-cw_c10 c10 vss 12f $ estimated wire load
-cw_c11 c11 vss 12f $ estimated wire load
-cw_c12 c12 vss 12f $ estimated wire load
-cw_c13 c13 vss 12f $ estimated wire load
-cw_c14 c14 vss 12f $ estimated wire load
-cw_c15 c15 vss 12f $ estimated wire load
-cw_c16 c16 vss 12f $ estimated wire load
-cw_c17 c17 vss 12f $ estimated wire load
-cw_c18 c18 vss 12f $ estimated wire load
-cw_c19 c19 vss 12f $ estimated wire load
-cw_c20 c20 vss 12f $ estimated wire load
-cw_c21 c21 vss 12f $ estimated wire load
-cw_c22 c22 vss 12f $ estimated wire load
-cw_c23 c23 vss 12f $ estimated wire load
-cw_f0 f0 vss 12f $ estimated wire load
-cw_f1 f1 vss 12f $ estimated wire load
-cw_f2 f2 vss 12f $ estimated wire load
-cw_f3 f3 vss 12f $ estimated wire load
-cw_f4 f4 vss 12f $ estimated wire load
-cw_f5 f5 vss 12f $ estimated wire load
-cw_f6 f6 vss 12f $ estimated wire load
-cw_f7 f7 vss 12f $ estimated wire load
 .ends gotsag_core
