@@ -13,6 +13,7 @@ rclock clocksource clkin 50
 vreset rstin 0 pwl(0 0 5n 0 5.1n {vdd})
 xdut vin vss vout vref clkin rstin written gotsag_harness
 
+* 2 mA from power-up; the last 1 us is judged, after up to 2 us of start-up windows and releases
 von on 0 pwl(0 0 1n 1)
 vctl ctl 0 0
 vload vout load 0
@@ -20,7 +21,7 @@ xload load vss on ctl gotsag_load ibase=2m istep=0
 
 .ic v(vout)=1.40
 .option klu
-.tran 1n 2u
+.tran 1n 3u
 
 .control
 set num_threads=1

@@ -37,7 +37,7 @@ LOADS = {
     "learn": {"end_ns": 3700.0, "sample_ns": 0.1,
               "load": [(0.0, 0.5)] + [(at + offset, level) for at in np.arange(500.0, 3700.0, 400.0)
                                        for offset, level in ((0.0, 3.5), (200.0, 0.5))]},
-    "ripple": {"end_ns": 2000.0, "sample_ns": 0.1, "load": [(0.0, 2.0)]},
+    "ripple": {"end_ns": 3000.0, "sample_ns": 0.1, "load": [(0.0, 2.0)]},
     "light": {"end_ns": 2000.0, "sample_ns": 0.1, "load": [(0.0, 0.5)]},
     "record": {"end_ns": None, "sample_ns": 0.5, "load": None},
 }

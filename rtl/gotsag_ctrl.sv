@@ -190,8 +190,11 @@ module gotsag_ctrl #(
   assign reversal    = window_clocks != '0 && err != direction && hold_off == '0;
   assign climb_again = uds_held == 2'd2 && err && hold_off == '0 && step < COARSE_STEP;
 
-  // over an entry filled from a neighbour, or early in the window, a held OVS
-  // doubles the step down
+  // Over an entry filled from a neighbour, or early in the window, a held OVS
+  // doubles the step down, but never below the code before the event: the
+  // synchronised OVS stays high two clocks after VOUT has turned, and a
+  // descent past the pre-event code collapses VOUT into a strobe that dumps
+  // again from the same code, a cycle at 2 mA.
   logic descend_fast;
 
   assign descend_fast = began_dumped && (!trained[event_state] || early) && ovs_held == 2'd2 && !err
@@ -214,7 +217,7 @@ module gotsag_ctrl #(
       code_searched = code_add(code, COARSE_STEP);
     end else if (descend_fast) begin
       step_next     = step >= CLIMB_MAX ? CLIMB_MAX : step << 1;
-      code_searched = code_sub(code, step_next);
+      code_searched = code_sub(code, step_next) > code_pre ? code_sub(code, step_next) : code_pre;
     end else if (reversal && marked) begin
       phase_next    = REFINE;
       step_next     = step > 11'd1 ? step >> 1 : step;
@@ -228,10 +231,12 @@ module gotsag_ctrl #(
     end
   end
 
-  // a window that learns nothing (state 0) ends when UDS falls
+  // A window that learns nothing (state 0) ends when UDS falls. One whose fast
+  // descent has come back to the code before the event had a dump with no
+  // load step behind it, and ends unwritten.
   assign window_end    = mode == WINDOW && !capture && !window_release
                        && ((reversal && step <= FINE_STEP && fine_reversals == 2'd1)
-                           || slow_done
+                           || slow_done || (descend_fast && code_searched == code_pre)
                            || window_clocks == WINDOW_CLOCKS - 5'd1);
 
   // reward, in fine LSBs

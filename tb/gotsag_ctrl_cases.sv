@@ -719,6 +719,34 @@ module gotsag_ctrl_cases;
     report("release_undo", reason);
   endtask
 
+  // a held OVS early in a window after a dump speeds the search down, never
+  // below the code from before the event
+  task automatic descent_floor_case;
+    string reason = "";
+    int    lowest = 1 << 20, start;
+    bit    reached, fast = 1'b0;
+
+    settle_trained;
+    trained_event(7'b0000111, 40, reached);
+    below = 1'b0;
+    ovs   = 1'b1;
+    start = int'(trained.code_pre);
+    repeat (12) begin
+      if (trained.descend_fast) fast = 1'b1;
+      if (trained.mode == WINDOW && int'(trained.code) < lowest) lowest = int'(trained.code);
+      clocks(1);
+    end
+    ovs = 1'b0;
+    regulate(30);
+    if (!reached)
+      reason = "no window";
+    else if (!fast)
+      reason = "the held OVS never sped the search down";
+    else if (lowest < start)
+      reason = $sformatf("the code fell to %0d eighths, below its %0d before the event", lowest, start);
+    report("descent_floor", reason);
+  endtask
+
   initial begin
     preload_case;
     handover_case;
@@ -738,6 +766,7 @@ module gotsag_ctrl_cases;
     held_ovs_case;
     dumped_reward_case;
     release_undo_case;
+    descent_floor_case;
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

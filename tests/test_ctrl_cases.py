@@ -10,7 +10,7 @@ SOURCES = [ROOT / "tb" / "gotsag_ctrl_cases.sv", ROOT / "rtl" / "gotsag_ctrl.sv"
 CASES = [
     "preload", "handover", "state0_window", "teach", "halfway", "window_overshoot", "step_in_window",
     "short_pulse", "release_restore", "release_unregulated", "drain_raw_ovs", "idle_no_episode", "stale_ready",
-    "state0_climb", "short_uds", "held_ovs_cut", "dumped_reward", "release_undo",
+    "state0_climb", "short_uds", "held_ovs_cut", "dumped_reward", "release_undo", "descent_floor",
 ]
 
 # Listed misses: cases that fail and stay in, each with its reason.
