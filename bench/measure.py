@@ -175,6 +175,31 @@ def step_figures(waves, supply):
     }
 
 
+TAPS = 7
+
+
+def tap_figures(waves, supply, within=100e-9):
+    """Depth below VREF that the flash sampled at the measured step's strobe, its state and its distance from the
+    nearest tap, all read at the strobe's rising edge."""
+    time, load = waves["time"], waves["iload"]
+    rises, _ = load_steps(time, load, 0.5e-3, 3.5e-3)
+    if len(rises) == 0:
+        raise MeasureError("no load step to read the strobe of")
+    step_at = rises[-1]
+    strobes = [at for at in edges(time, waves["strobe"], supply / 2) if step_at <= at <= step_at + within]
+    if not strobes:
+        raise MeasureError(f"no strobe within {within * 1e9:.0f} ns of the measured step")
+    at = strobes[0]
+    reference = float(np.interp(at, time, waves["vrefin"]))
+    depth = reference - float(np.interp(at, time, waves["sense"]))
+    taps = sorted(reference - float(np.interp(at, time, waves[f"tap{index}"])) for index in range(TAPS))
+    return {
+        "sampled_droop_mv": 1e3 * depth,
+        "sampled_state": float(sum(depth > tap for tap in taps)),
+        "tap_distance_mv": 1e3 * min(abs(depth - tap) for tap in taps),
+    }
+
+
 def learn_figures(waves, supply, events=8):
     time, vout, load = waves["time"], waves["vout"], waves["iload"]
     droops, overshoots = event_droops(time, vout, load, 0.5e-3, 3.5e-3)
@@ -236,7 +261,9 @@ def startup_figures(waves):
 
 
 BENCHES = {
-    "step": (["time", "vout", "iload", "uds", "ovs", "ndump", "ncoarse", "nfine"], lambda waves, supply: step_figures(waves, supply)),
+    "step": (["time", "vout", "iload", "uds", "ovs", "ndump", "ncoarse", "nfine", "strobe", "sense", "vrefin"]
+             + [f"tap{index}" for index in range(TAPS)],
+             lambda waves, supply: {**step_figures(waves, supply), **tap_figures(waves, supply)}),
     "learn": (["time", "vout", "iload", "written"], lambda waves, supply: learn_figures(waves, supply)),
     "ripple": (["time", "vout", "iload", "uds", "ovs", "ncoarse", "nfine"], lambda waves, supply: ripple_figures(waves, supply)),
     "iq": (["time", "ivin", "ivref"], lambda waves, supply: iq_figures(waves)),

@@ -33,8 +33,18 @@ let vout = v(vout)
 let iload = i(vload)
 let uds = v(xdut.uds)
 let ovs = v(xdut.ovs)
+let strobe = v(xdut.xcore.xquantizer.strobe)
+let sense = v(xdut.xcore.voutsense)
+let vrefin = v(vref)
+let tap0 = v(xdut.xcore.xquantizer.tap0)
+let tap1 = v(xdut.xcore.xquantizer.tap1)
+let tap2 = v(xdut.xcore.xquantizer.tap2)
+let tap3 = v(xdut.xcore.xquantizer.tap3)
+let tap4 = v(xdut.xcore.xquantizer.tap4)
+let tap5 = v(xdut.xcore.xquantizer.tap5)
+let tap6 = v(xdut.xcore.xquantizer.tap6)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vout iload uds ovs ndump ncoarse nfine
+wrdata step.txt vout iload uds ovs ndump ncoarse nfine strobe sense vrefin tap0 tap1 tap2 tap3 tap4 tap5 tap6
 .endc
 .end

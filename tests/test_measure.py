@@ -50,8 +50,22 @@ def step_waves(light=1.40, heavy=1.40, depth=0.1, units_fall=0):
     if units_fall:
         ndump = np.where((time > 1.91e-6) & (time < 1.93e-6), 12.0 - units_fall, ndump)
     nfine = np.where(time >= 1.93e-6, 4.0, 0.0)
-    return {"time": time, "vout": vout, "iload": load, "uds": pulse(time, 1.65e-6, 5e-9), "ovs": 0 * time,
-            "ndump": ndump, "ncoarse": ncoarse, "nfine": nfine}
+    waves = {"time": time, "vout": vout, "iload": load, "uds": pulse(time, 1.65e-6, 5e-9), "ovs": 0 * time,
+             "ndump": ndump, "ncoarse": ncoarse, "nfine": nfine}
+    waves.update(strobe_waves(time, 1.904e-6))
+    return waves
+
+
+TAP_DEPTHS = [0.031, 0.037, 0.043, 0.049, 0.055, 0.061, 0.067]
+
+
+def strobe_waves(time, at, depths=TAP_DEPTHS, slope=15e6):
+    """A strobe that rises at `at` while the sense line falls 15 mV/ns from VREF, from 5 ns before it."""
+    sense = 1.40 - slope * np.clip(time - (at - 5e-9), 0, 10e-9)
+    strobe = SUPPLY * np.clip((time - at) / 0.2e-9 + 0.5, 0, 1) * (time < at + 50e-9)
+    waves = {"strobe": strobe, "sense": sense, "vrefin": 1.40 + 0 * time}
+    waves.update({f"tap{index}": 1.40 - depth + 0 * time for index, depth in enumerate(depths)})
+    return waves
 
 
 def test_edges_find_the_direction_asked():
@@ -147,6 +161,32 @@ def test_fine_units_count_an_eighth_in_the_handover():
     nfine = 8.0 * (time >= 200e-9)
     assert measure.dropouts(time, ndump, ndump + ncoarse + nfine / 8, 0, 400e-9) == 0
     assert measure.dropouts(time, ndump, ndump + ncoarse, 0, 400e-9) == 1
+
+
+def test_sampled_droop_state_and_tap_distance():
+    figures = measure.tap_figures(step_waves(), SUPPLY)
+    # 5 ns at 15 mV/ns: 75 mV below VREF, past every tap, 8 mV from the deepest
+    assert figures["sampled_droop_mv"] == pytest.approx(75, abs=0.2)
+    assert figures["sampled_state"] == 7
+    assert figures["tap_distance_mv"] == pytest.approx(8, abs=0.2)
+
+
+@pytest.mark.parametrize("depths", [TAP_DEPTHS, TAP_DEPTHS[::-1]])
+def test_tap_distance_takes_the_nearest_tap_in_any_order(depths):
+    waves = step_waves()
+    waves.update(strobe_waves(waves["time"], 1.904e-6, depths=depths, slope=9e6))
+    figures = measure.tap_figures(waves, SUPPLY)
+    # 45 mV: state 3, 2 mV from the 43 mV tap and 4 mV from the 49 mV one
+    assert figures["sampled_droop_mv"] == pytest.approx(45, abs=0.2)
+    assert figures["sampled_state"] == 3
+    assert figures["tap_distance_mv"] == pytest.approx(2, abs=0.2)
+
+
+def test_no_strobe_after_the_step_fails():
+    waves = step_waves()
+    waves["strobe"] = 0 * waves["time"]
+    with pytest.raises(measure.MeasureError):
+        measure.tap_figures(waves, SUPPLY)
 
 
 def test_learn_ratio_and_updates():
