@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-plot step test model params thresholds clean
+.PHONY: all cosim layout layout-plot step test model params thresholds crossings clean
 
 all: cosim layout
 
@@ -55,6 +55,10 @@ params:
 # detector trip points over 200 mismatch samples at tt, ss_cold and ff_hot
 thresholds:
 	python3 bench/thresholds.py
+
+# each block's shortest bench at the crossings of process, temperature, VIN and passives
+crossings:
+	python3 bench/crossings.py
 
 # The options go through a file because vlnggen hands its arguments to a
 # second shell, which breaks on the quote in 64'h. ngspice exits with 0
