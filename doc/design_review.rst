@@ -247,3 +247,12 @@ the plan, which stands on the pending list (``controller_review``).
      - high
      - A release met by UDS before its OVS has been quiet for two clocks restores the code from before it.
      - controller case ``release_undo``; the model's step sequence at ss_cold, VIN 1.98 V
+   * - M10
+     - At 2 mA a slow droop read as state 1 dumped on top of a code already at the load; the held OVS then doubled
+       the search step down past the pre-event code while the synchronised OVS lagged, VOUT collapsed and the same
+       dump fired again, a cycle of 250 ns (schematic ripple run at tt).
+     - high
+     - A fast descent after a dump stops at the code from before the event, and a window whose descent has come back
+       to that code ends unwritten.
+     - controller case ``descent_floor``; ``ripple`` at tt on the schematic; the model's ripple sequence with the
+       unit current and detector trips perturbed

@@ -220,14 +220,31 @@ integral takes microseconds to bring the code down (light-load mean 1.423 V at t
 In the model a 2 mA load at 1.98 V cycles through windows at 549.6 mV peak to peak at tt and 240.2 mV at ff_hot.
 This stays open.
 
-Model against the schematic at 2 mA (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Ripple bench judged the start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt, VIN 1.80 V, the model's ripple run settles to 7.7 mV peak to peak, while the schematic
-(``signoff sim signoff/gotsag.toml ripple --corner tt``) cycles at 359.4 mV and 54 fine LSBs. Both follow each other
-for the first 0.45 us, through the power-up window; the schematic's code then sits 0.2 units above the model's and
-an OVS starts a release cycle that the model does not have. The learn runs agree to within a few millivolts
-through their first four events. The cause is not found yet.
+The ripple bench held 2 mA from power-up for 2 us and judged its last microsecond, but the start-up windows and
+releases at 2 mA last up to 2 us. On the model, with the unit current scaled by 0.94 to 1.06, the 2 us runs gave up
+to 415 mV peak to peak at ff_hot and 172 mV at tt, VIN 1.80 V, while the same runs carried on to 3 us settled to 3 to
+15 mV and 2 to 3 fine LSBs at all three ripple corners. The bench now runs 3 us and judges the last microsecond, at
+about 1.5 times the CPU time.
+
+Descent past the pre-event code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic at tt, VIN 1.80 V, 2 mA, VOUT kept cycling between 1.33 and 1.50 V every 250 ns (172 mV in the 3 us
+ripple run, ``signoff sim signoff/gotsag.toml ripple --corner tt``). The model makes the same cycle with the unit
+current 8 % higher or the OVS trip 3 mV closer, and its trace of the controller's modes shows how: a slow droop read
+as state 1 fired a dump on top of a code that already matched the load, the held OVS then doubled the window's step
+down while the synchronised OVS stayed high for two more clocks, and the code fell far below the load. VOUT
+collapsed, the window took the stale OVS for a release, and the next strobe fired the same dump. A fast descent
+after a dump now stops at the code from before the event, and a window whose descent comes back to that code ends
+unwritten (the directed case ``descent_floor``). With the stop alone the schematic run gave 214 mV, and its
+controller inputs, replayed into the RTL in Icarus, showed the window sitting at that code with OVS held until its
+31 clocks ran out. With both, the same run gave 84 mV and 11 fine LSBs. The replay of that run shows the rest of
+the cycle: an idle droop just past the UDS trip is read as state 1 and fires a 1.25-unit dump, which the model does
+not do because it takes its flash taps from the ladder, while the latches read VOUT 2 to 5 mV low (see Slow droops
+read above state 0). The ripple at tt stays open.
 
 Hand-over edges
 ~~~~~~~~~~~~~~~

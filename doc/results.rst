@@ -1,24 +1,29 @@
 Results
 =======
 
-The figures come from three kinds of run, and each table names its own:
+The figures come from these runs, and each table names its own:
 
-* the whole sign-off run, ``signoff run signoff/gotsag.toml -j 8`` on eight cores, of the controller and circuits
-  committed as "Controller: windows after a dump write their reward at the first fine reversal, a release met by
-  an undershoot is undone", on the transistor-level schematic with estimated wire loads and the controller's RTL in
-  the loop through ngspice's d_cosim. Its spec check took 374 s;
+* the whole sign-off run, ``signoff run signoff/gotsag.toml -j 6`` in the working copy, of the circuits and
+  controller committed as "Crossings: each block's shortest bench at eight crossings of process, temperature, VIN
+  and passives", on the transistor-level schematic with estimated wire loads, the pass array extracted from its
+  layout (capacitance only), and the controller's RTL in the loop through ngspice's d_cosim. Its spec check took
+  587 s, with two more simulations of another run sharing the machine;
+* the pass array's own configuration, ``signoff run signoff/gotsag_pass_array.toml`` (DRC, LVS, extraction and its
+  unit current row);
 * the loop model, ``make model``: the same RTL with a real-number plant whose parameters come from block runs of the
   schematic (``make params``, files in ``model/params``);
+* the crossings, ``make crossings``: each block's shortest bench at eight crossings of process, temperature, VIN and
+  passives, on the schematic;
 * the detector's spread runs, ``make thresholds``: 200 mismatch samples of the threshold bench at each corner.
 
-No block is drawn yet, so no figure comes from an extracted layout. The tables were typed in from
-``build/signoff/full/spec/values.csv``, the benches' own output of that run, and the model's printed table.
+The tables were copied from ``build/signoff/gotsag/spec/values.csv`` and the benches' own output of that run, and
+from the printed tables of the other runs.
 
-Rows, schematic
----------------
+Rows
+----
 
-Whole sign-off run as above. VIN is the corner's own (1.80 V at tt, 1.62 V at ss_cold, 1.98 V at ff_hot) unless a
-row names it.
+Whole sign-off run as above, schematic with the extracted pass array. VIN is the corner's own (1.80 V at tt, 1.62 V
+at ss_cold, 1.98 V at ff_hot) unless a row names it.
 
 .. list-table::
    :header-rows: 1
@@ -31,58 +36,58 @@ row names it.
      - Status
    * - function_typical, step.vout_error_mv, VIN 1.62 / 1.98 V
      - 25 mV
-     - 8.6 / 26.7
+     - 8.4 / 120.5
      -
      -
      - missed at 1.98 V
    * - function, step.vout_error_mv, VIN 1.62 / 1.98 V
      - 25 mV
-     - 8.6 / 26.7
-     - 9.4 / 143.4
-     - 22.2 / 151.7
-     - missed at 1.98 V
+     - 8.4 / 120.5
+     - 9.1 / 5.2
+     - 16.9 / 151.4
+     - missed at tt and ff_hot, 1.98 V
    * - droop, step.droop_mv, VIN 1.62 V
      - 150 mV
-     - 114.7
-     - 123.3
-     - 140.8
+     - 113.0
+     - 120.5
+     - 134.2
      - met
    * - settling, step.settle_ns, VIN 1.62 V
      - 150 ns
-     - 30.7
-     - 50.4
-     - 32.9
+     - 30.3
+     - 49.4
+     - 33.5
      - met
    * - droop_stretch, VIN 1.62 V
      - 100 mV
-     - 114.7
-     - 123.3
-     - 140.8
+     - 113.0
+     - 120.5
+     - 134.2
      - stretch, missed
    * - settling_stretch, VIN 1.62 V
      - 50 ns
-     - 30.7
-     - 50.4
-     - 32.9
-     - stretch, missed at ss_cold
+     - 30.3
+     - 49.4
+     - 33.5
+     - stretch, met
    * - learning, learn.droop_ratio
      - 0.6
-     - 0.132
+     - 0.273
      -
      -
      - met
    * - ripple, ripple.ripple_mv
      - 30 mV
-     - 359.4
-     - 13.9
-     - 642.2
-     - missed
+     - 84.1
+     - 5.0
+     - 18.8
+     - missed at tt
    * - loop_stability, ripple.cycle_lsb
      - 4 LSB
-     - 54
+     - 11
      - 5
-     - 90
-     - missed
+     - 2
+     - missed at tt and ss_cold
    * - uds_threshold, threshold.uds_in_window, 200 samples
      - 0.99
      -
@@ -97,19 +102,23 @@ row names it.
      - met
    * - bias_startup, startup.start_us
      - 15 us
-     - 9.55
-     - 14.09
-     - 7.67
+     - 7.21
+     - 8.88
+     - 5.78
      - met
 
 The rows model_agreement, logic_bench, reset_test and the three flow rows have no bench yet and stand on the
-pending list.
+pending list. The pass array is the only block with a layout so far. The same step at VIN 1.62 V with the
+schematic array (``signoff sim signoff/gotsag.toml step --schematic --at vdd=1.62``) drooped 115.6, 120.1 and
+133.5 mV at tt, ss_cold and ff_hot, against 113.0, 120.5 and 134.2 mV with the extracted array.
 
-Load step in detail, schematic
-------------------------------
+Load step in detail
+-------------------
 
 Same run. The light load is 0.5 mA, the heavy 3.5 mA; the table learns from the step at 0.5 us, the load falls at
-0.9 us, and the figures are those of the step at 1.5 us.
+0.9 us, and the figures are those of the step at 1.5 us. The sampled droop is VREF minus the sense line at the
+strobe's rising edge, the state is the number of ladder taps it passes, and the tap distance is its distance from
+the nearest tap.
 
 .. list-table::
    :header-rows: 1
@@ -119,59 +128,160 @@ Same run. The light load is 0.5 mA, the heavy 3.5 mA; the table learns from the 
      - VOUT at 3.5 mA
      - light ripple
      - dump units
-     - dump dropouts
+     - dropouts
+     - sampled droop, state, tap distance
    * - tt, 1.62 V
-     - 1.391 V
+     - 1.392 V
      - 1.399 V
-     - 83.2 mV
+     - 83.3 mV
      - 12
-     - 1
-   * - tt, 1.98 V
-     - 1.423 V
-     - 1.427 V
-     - 83.2 mV
      - 0
-     - 6
+     - 67.8 mV, 7, 0.95 mV
+   * - tt, 1.98 V
+     - 1.422 V
+     - 1.520 V
+     - 91.4 mV
+     - 0
+     - 0
+     - 66.4 mV, 6, 0.48 mV
    * - ss_cold, 1.62 V
      - 1.391 V
-     - 1.401 V
-     - 64.7 mV
+     - 1.400 V
+     - 64.8 mV
      - 13
-     - 1
+     - 0
+     - 79.8 mV, 7, 13.0 mV
    * - ss_cold, 1.98 V
      - 1.395 V
-     - 1.257 V
-     - 21.7 mV
+     - 1.396 V
+     - 21.5 mV
      - 5
-     - 2
+     - 0
+     - 75.6 mV, 7, 8.5 mV
    * - ff_hot, 1.62 V
-     - 1.422 V
+     - 1.417 V
      - 1.400 V
-     - 157.3 mV
+     - 163.0 mV
      - 10
-     - 1
+     - 0
+     - 59.9 mV, 5, 0.93 mV
    * - ff_hot, 1.98 V
-     - 1.552 V
+     - 1.551 V
      - 1.373 V
-     - 339.3 mV
+     - 338.6 mV
      - 4
-     - 1
+     - 0
+     - 66.1 mV, 6, 0.79 mV
 
-At VIN 1.62 V the learned dump fires at every corner and the hand-over to the main code settles within 51 ns. The
-one dropout counted there is a 0.3 ns dip at the hand-over (see the design failures). At VIN 1.98 V the teaching step
-does not settle, and the measured step fires no dump at tt and a short one at the other corners.
+At VIN 1.62 V the learned dump fires at every corner, the hand-over to the main code settles within 50 ns and no
+dump unit is lost. At tt and ff_hot the measured step samples within 1 mV of a tap, so it may read the next state;
+ss_cold saturates the flash at state 7. At VIN 1.98 V the measured step fires the learned dump at ss_cold and
+settles, at ff_hot the light load stands 151 mV high after the release, and at tt the step reads state 6 where the
+teaching step trained state 5 and fires nothing.
 
-In the learn bench the eight droops were 1068, 594, 440, 139, 840, 471, 152 and 141 mV, with 2 table writes, and the
-worst overshoot on a release was 371 mV. The bias draws 29.3 uA at tt, 23.9 uA at ss_cold and 38.0 uA at ff_hot in
-the start-up bench.
+In the learn bench the eight droops were 1067, 592, 442, 420, 300, 281, 352 and 291 mV, with 3 table writes, and
+the worst overshoot on a release was 371 mV. The bias draws 29.3 uA at tt, 23.9 uA at ss_cold and 38.1 uA at
+ff_hot in the start-up bench.
+
+Pass array layout
+-----------------
+
+``layout/gotsag_pass_array.tcl`` (``make layout``) draws the array in Magic from the kit's device generators: an
+8 by 8 grid of 4.2 by 9.05 um tiles, each holding a pass device and its driver, with the 8 fine units in the middle
+2 by 4 slots, each pair of indices on slots mirrored about the grid's centre, a ring of dummies, metal-4 straps on
+every row and ten metal-5 stripes for VIN and VOUT. The cell is 38.4 by 90.5 um (3475 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check, ``signoff run signoff/gotsag_pass_array.toml``
+     - Result
+   * - DRC (Magic full rules, KLayout deck)
+     - 0 errors
+   * - LVS
+     - match, 192 devices
+   * - wiring capacitance
+     - 1176 fF
+   * - unit_current, pass_array.unit_ma (at least 0.20 mA)
+     - 0.461 mA at tt, 0.215 at ss_cold, 0.747 at ff_hot, extracted, equal to the schematic
+
+.. image:: pass_array_layout.png
+   :width: 200
+
+Crossings
+---------
+
+``make crossings``, schematic, one run of each block's shortest bench at each crossing. Every bias start-up meets
+its row; no detector trips at VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (process, temp, VIN, passives)
+     - start_us
+     - unit_ma
+     - UDS / OVS trip (mV)
+     - UDS delay (ns)
+     - flash latch 3 at -2, +2, +3, +4 mV
+   * - ss, -20 C, 1.62 V, low
+     - 8.86
+     - 0.228
+     - 25.1 / 25.9
+     - 2.04
+     - 1 0 0 0
+   * - ss, 85 C, 1.62 V, high
+     - 7.28
+     - 0.237
+     - 24.6 / 22.8
+     - 2.12
+     - 1 1 1 0
+   * - ff, -20 C, 1.98 V, low
+     - 7.04
+     - 0.812
+     - 24.2 / 25.4
+     - 1.50
+     - 1 1 1 1
+   * - ff, 85 C, 1.62 V, low
+     - 6.94
+     - 0.293
+     - 24.1 / 21.2
+     - 1.57
+     - 1 1 1 1
+   * - tt, 27 C, 1.62 V, high
+     - 7.94
+     - 0.260
+     - 24.4 / 22.8
+     - 2.00
+     - 1 1 1 0
+   * - tt, 27 C, 1.62 V, low
+     - 7.96
+     - 0.260
+     - 24.9 / 23.9
+     - 1.70
+     - 1 1 0 0
+   * - tt, 27 C, 1.98 V, high
+     - 6.60
+     - 0.736
+     - 23.9 / 24.3
+     - 1.88
+     - 1 1 1 1
+   * - tt, 27 C, 1.98 V, low
+     - 6.62
+     - 0.736
+     - 24.6 / 26.0
+     - 1.56
+     - 1 1 1 1
+
+Flash latch 3 should read 1 at 2 mV below its tap and 0 above it. It does so only at ss with low passives and at
+ss_cold; elsewhere it reads VOUT up to 4 mV low, which stands on the pending list with the taps.
 
 Loop model
 ----------
 
 ``make model``, with ``model/params`` from block runs of the schematic. Figures at VIN 1.62 and 1.98 V; the last
-row is the model at tt, VIN 1.80 V, the VIN of the tt ripple and learning rows. The record is 48 load events at
-random times with a fixed seed; its figures are the worst droop of an event whose state was trained and the worst
-error 300 ns after an event.
+row is the model at tt, VIN 1.80 V, the VIN of the tt ripple and learning rows. The ripple sequence runs 3 us and
+judges the last microsecond, as the bench does. The record is 48 load events at random times with a fixed seed;
+its figures are the worst droop of an event whose state was trained and the worst error 300 ns after an event.
 
 .. list-table::
    :header-rows: 1
@@ -188,60 +298,67 @@ error 300 ns after an event.
      - 49.6
      - 4.0
      - 0.209
-     - 9.8
-     - 330 / 210
+     - 4.4
+     - 187 / 210
    * - tt, 1.98 V
      - 799.8
      - none
      - 53.2
      - 1.229
-     - 549.6
-     - 564 / 382
+     - 552.6
+     - 417 / 298
    * - ss_cold, 1.62 V
      - 144.0
      - 43.6
      - 3.5
-     - 0.178
-     - 5.6
-     - 141 / 129
+     - 0.161
+     - 3.1
+     - 166 / 168
    * - ss_cold, 1.98 V
      - 500.8
      - none
      - 173.9
-     - 0.397
-     - 485.4
-     - 480 / 468
+     - 0.429
+     - 233.6
+     - 547 / 364
    * - ff_hot, 1.62 V
      - 129.0
      - 32.3
      - 23.2
      - 1.186
-     - 7.8
-     - 203 / 116
+     - 4.9
+     - 212 / 133
    * - ff_hot, 1.98 V
      - 119.2
      - none
      - 71.1
      - 0.365
-     - 240.2
-     - 705 / 467
+     - 12.8
+     - 501 / 345
    * - tt, 1.80 V
      -
      -
      -
-     - 0.134
+     - 0.223
      - 7.7
      -
 
-Against the schematic: the step at VIN 1.62 V agrees within 3 mV of droop at tt (117.5 against 114.7 mV) and the
-learn run at tt agrees in its ratio (0.134 against 0.132) and, through its first four events, in its waveform. The
-ripple run at tt, 1.80 V, does not: the model settles at 7.7 mV and the schematic cycles at 359.4 mV (see the design
-failures). At VIN 1.98 V both miss, by different figures.
+The ripple rows' own corners (tt at 1.80 V, ss_cold at 1.62 V, ff_hot at 1.98 V) give 7.7, 3.1 and 12.8 mV with 2 fine
+LSBs of code cycle. With the unit current scaled by 0.94, 1.0, 1.04, 1.08 and 1.10 and with either detector trip
+moved by 3 mV or the detector and strobe delays by 30 %, 27 of 30 such ripple runs stayed within 30 mV; tt with the
+OVS trip 3 mV closer (265 mV), tt with 10 % more unit current (61 mV) and ff_hot with 30 % more delay (149 mV) did
+not (model runs made while designing, not a make target).
+
+Against the schematic: the step at VIN 1.62 V agrees within 5 mV of droop at tt (117.5 against 113.0 mV). The
+ripple at tt, 1.80 V, does not: the model settles at 7.7 mV and the schematic cycles at 84.1 mV, because the
+schematic's flash reads an idle droop as state 1 (see the design failures). At VIN 1.98 V both miss, by different
+figures, and ss_cold at 1.98 V meets the function row on the schematic (5.2 mV) while the model misses it (173.9 mV).
 
 Detector spread
 ---------------
 
-``make thresholds``, 200 mismatch samples at each corner, trip points below VREF (UDS) and above it (OVS).
+``make thresholds``, 200 mismatch samples at each corner, trip points below VREF (UDS) and above it (OVS). This run
+was made before the bias start-up change, which moved the running bias current by 0.2 % and was not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +409,8 @@ Detector spread
 CPU time
 --------
 
-Wall times in the whole sign-off run, with eight simulations sharing eight cores, so each is somewhat above its time
-on an idle core. They are the times between the deck's writing and its log's last line.
+Wall times in the whole sign-off run, with six simulations and two of another run sharing eight cores, so each is
+above its time on an idle core. They are the times between the deck's writing and its measurement's output.
 
 .. list-table::
    :header-rows: 1
@@ -303,22 +420,19 @@ on an idle core. They are the times between the deck's writing and its log's las
      - Measured
    * - step (each corner and VIN)
      - 4 min
-     - 1.9 to 2.7 min
+     - 2.9 to 3.4 min
    * - learn
      - 8 min
-     - 5.3 min
-   * - ripple (each corner)
+     - 6.9 min
+   * - ripple (each corner), now 3 us
      - 3 min
-     - 2.4 to 3.2 min
+     - 5.0 to 6.2 min
    * - iq
      - 2 min
-     - 1.9 min
+     - 2.5 min
    * - startup (each corner)
      - 1 min
      - 0.1 min
-   * - threshold (each sample)
-     - 5 s
-     - 2 to 4 s, 2.4 s on average
    * - spec check of the whole run
      - 30 min for CI
-     - 6.2 min
+     - 9.8 min

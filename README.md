@@ -35,29 +35,32 @@ still had to make and adds it to the table entry, so the next event of the same 
 ## Results
 
 The figures below come from the whole sign-off run recorded in the Results document (`doc/results.rst`), on the
-transistor-level schematic with estimated wire loads and the controller's RTL in the loop through ngspice's d_cosim.
-No block is drawn yet, so no figure comes from an extracted layout. Figures that miss their limit stand on the
-pending list, `signoff/pending`, with their reason.
+transistor-level schematic with estimated wire loads, the pass array extracted from its layout, and the
+controller's RTL in the loop through ngspice's d_cosim. The pass array is the only block drawn so far. Figures that
+miss their limit stand on the pending list, `signoff/pending`, with their reason.
 
 | Figure | Limit | Value | Run, corner, netlist |
 |---|---|---|---|
-| step.vout_error_mv | 25 mV | 8.6 mV at VIN 1.62 V, 26.7 mV at 1.98 V (missed at 1.98 V) | step, tt, schematic |
-| step.vout_error_mv | 25 mV | 151.7 mV worst, at ff_hot, VIN 1.98 V (missed); 22.2 mV worst at VIN 1.62 V | step, every corner, schematic |
-| step.droop_mv | 150 mV | 114.7 mV; 140.8 mV worst, at ff_hot | step, tt, VIN 1.62 V, schematic |
-| step.settle_ns | 150 ns | 30.7 ns; 50.4 ns worst, at ss_cold | step, tt, VIN 1.62 V, schematic |
-| learn.droop_ratio | 0.6 | 0.132, 2 table writes | learn, tt, schematic |
-| ripple.ripple_mv | 30 mV | 359.4 mV (missed); 13.9 mV at ss_cold, 642.2 mV at ff_hot | ripple, tt, schematic |
-| ripple.cycle_lsb | 4 LSB | 54 LSB (missed); 5 at ss_cold, 90 at ff_hot | ripple, tt, schematic |
+| step.vout_error_mv | 25 mV | 8.4 mV at VIN 1.62 V, 120.5 mV at 1.98 V (missed at 1.98 V) | step, tt, schematic with extracted array |
+| step.vout_error_mv | 25 mV | 16.9 mV worst at VIN 1.62 V; 151.4 mV at ff_hot and 120.5 mV at tt, 1.98 V (missed), 5.2 mV at ss_cold, 1.98 V | step, every corner, schematic with extracted array |
+| step.droop_mv | 150 mV | 113.0 mV; 134.2 mV worst, at ff_hot | step, VIN 1.62 V, schematic with extracted array |
+| step.settle_ns | 150 ns | 30.3 ns; 49.4 ns worst, at ss_cold | step, VIN 1.62 V, schematic with extracted array |
+| learn.droop_ratio | 0.6 | 0.273, 3 table writes | learn, tt, schematic with extracted array |
+| ripple.ripple_mv | 30 mV | 84.1 mV (missed); 5.0 mV at ss_cold, 18.8 mV at ff_hot | ripple, tt, schematic with extracted array |
+| ripple.cycle_lsb | 4 LSB | 11 LSB (missed); 5 at ss_cold (missed), 2 at ff_hot | ripple, tt, schematic with extracted array |
 | threshold.uds_in_window | 0.99 | 1.00 of 200 samples | threshold, ss_cold, schematic with mismatch |
-| iq.iq_ua | 200 uA | 120.2 uA | iq, tt, schematic |
-| startup.start_us | 15 us | 9.55 us; 14.09 us at ss_cold | startup, tt, schematic |
-| learn.droop_ratio | 0.6 | 0.134 | loop model, tt, VIN 1.80 V |
-| ripple.ripple_mv | 30 mV | 9.8 mV at VIN 1.62 V, 549.6 mV at 1.98 V | loop model, tt |
+| iq.iq_ua | 200 uA | 120.2 uA | iq, tt, schematic with extracted array |
+| startup.start_us | 15 us | 7.21 us; 8.88 us at ss_cold | startup, tt, schematic |
+| pass_array.unit_ma | at least 0.20 mA | 0.461 mA; 0.215 mA at ss_cold | pass array configuration, tt, extracted |
+| learn.droop_ratio | 0.6 | 0.223 | loop model, tt, VIN 1.80 V |
+| ripple.ripple_mv | 30 mV | 7.7 mV at tt, 3.1 mV at ss_cold, 12.8 mV at ff_hot | loop model, the rows' corners |
 
-At VIN 1.62 V the regulator meets its load-step rows at every corner: the learned dump fires on the measured step
-and the hand-over to the main code settles within 51 ns. At VIN 1.98 V the first step from an empty table does not
-settle, the light load is held at the detector's OVS threshold, and a 2 mA load cycles; the model shows the same
-misses. The Results document holds every corner, the model's table, the detector's spread and the CPU times.
+At VIN 1.62 V the regulator meets its load-step rows at every corner: the learned dump fires on the measured step,
+no dump unit is lost at the hand-over, and the main code settles within 50 ns. At VIN 1.98 V the first step from an
+empty table does not settle, and the measured step meets the function row only at ss_cold. The 2 mA ripple is met at
+ss_cold and ff_hot; at tt an idle droop read as a load step keeps a 200 ns cycle going. The Results document holds
+every corner, the step's detail, the pass array, the crossings, the model's table, the detector's spread and the CPU
+times.
 
 ## Use
 
@@ -75,11 +78,18 @@ unit counts of each run):
 
     make model
 
-The model's parameters, from block runs of the schematic, and the detector's spread over 200 mismatch samples at
-each corner:
+The model's parameters, from block runs of the schematic, the detector's spread over 200 mismatch samples at each
+corner, and each block's shortest bench at the crossings of process, temperature, VIN and passives:
 
     make params
     make thresholds
+    make crossings
+
+The pass array's layout, drawn by Magic from the kit's device generators into `build/layout`, and its picture in
+`doc/`:
+
+    make layout
+    make layout-plot
 
 One bench at one corner, for example:
 
@@ -87,8 +97,8 @@ One bench at one corner, for example:
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy and
-pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
 `signoff` judges every row of the specification over the corners and prints a verdict on its last line. Only the
 verdict `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -98,9 +108,10 @@ verdict `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 |---|---|
 | spice/ | one hand-written subcircuit a file, with the reason for each size beside the device |
 | rtl/ | the controller and its one-vector cosimulation wrapper |
-| bench/ | the ngspice decks, the controller harness, the measurement script and the detector spread script |
+| layout/ | the pass array's Magic script and the script that draws its picture |
+| bench/ | the ngspice decks, the controller harness, the measurement script, the detector spread and crossing scripts |
 | model/ | the loop model: the controller's RTL with a real-number plant, its parameter extraction and parameters |
 | tb/ | directed tests of the controller's sequences |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the regulator, and the pass array alone), the locked limits and the pending list |
 | doc/ | design review, design failures and results |
 | tests/ | tests of the measurement script and the controller cases |
