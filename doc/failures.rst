@@ -130,6 +130,14 @@ load from power-up, while reset still holds qclr, so that the missed-UDS path st
 clock and reset follow the harness, whose buffered reset rises before its first clock edge. The taps against the
 detector's delay stay open on the pending list.
 
+A later try moved every flash tap half a step (3 mV) deeper, with 300 ohm of ten ladder units in parallel between
+the UDS tap and tap0. At tt the measured step's sample moved from 0.95 to 1.77 mV from the nearest tap and the error
+at VIN 1.98 V from 120.5 to 84.6 mV, but the 2 mA ripple at tt went from 84.1 to 174.0 mV (``signoff sim`` of step
+and ripple at tt). Replayed into the RTL, that ripple run showed a different cycle: the idle code sat a few eighths
+below the load, VOUT drifted down to the UDS trip, and every window that followed, a state-0 climb or a state-1 dump
+brought back down by its fast descent, ended at the code from before it, so the idle integral never caught up. With
+one run of each figure and a loop this sensitive, the shift was not kept.
+
 Teaching step at VIN 1.98 V (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

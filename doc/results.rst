@@ -275,6 +275,25 @@ its row; no detector trips at VREF.
 Flash latch 3 should read 1 at 2 mV below its tap and 0 above it. It does so only at ss with low passives and at
 ss_cold; elsewhere it reads VOUT up to 4 mV low, which stands on the pending list with the taps.
 
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults`` whose first lines say that it is a deliberate test bug. The sign-off
+command applies it to a copy of the project and reruns the check it names, which must fail there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Time
+   * - the undershoot comparator's inputs swapped (``detector_uds_swapped``)
+     - uds_threshold, 200 samples at ss_cold
+     - 565 s on eight cores (``signoff run signoff/gotsag.toml --only faults -j 8``)
+   * - one enable via left out of the pass array (``pass_array_open_enable``)
+     - LVS of the pass array
+     - 3 s
+
 Loop model
 ----------
 
