@@ -217,13 +217,27 @@ def learn_figures(waves, supply, events=8):
     return figures
 
 
+def held_span(time, values, start, stop, hold=1e-9):
+    """Peak to peak of the rounded values that stay put for `hold` seconds or more. The sum of the unit enables passes
+    through other values for a fraction of a nanosecond while a carry moves between the coarse and fine units, and
+    those are no code the controller sent."""
+    chosen = window(time, start, stop)
+    t, v = time[chosen], np.round(values[chosen])
+    changes = np.nonzero(np.diff(v))[0] + 1
+    bounds = np.concatenate(([0], changes, [len(v)]))
+    held = [v[first] for first, last in zip(bounds[:-1], bounds[1:]) if t[min(last, len(t) - 1)] - t[first] >= hold]
+    if not held:
+        raise MeasureError("no value of the code is held for a nanosecond in the judged window")
+    return float(max(held) - min(held))
+
+
 def ripple_figures(waves, supply, judged=1e-6):
     time, vout = waves["time"], waves["vout"]
     start, stop = time[-1] - judged, time[-1]
     code = 8 * waves["ncoarse"] + waves["nfine"]
     return {
         "ripple_mv": 1e3 * peak_to_peak(time, vout, start, stop),
-        "cycle_lsb": float(np.round(peak_to_peak(time, code, start, stop))),
+        "cycle_lsb": held_span(time, code, start, stop),
         "idle_events": count_pulses(time, waves["uds"], supply, start, stop) + count_pulses(time, waves["ovs"], supply, start, stop),
         "vout_mean_v": mean_over(time, vout, start, stop),
         "iload_ma": 1e3 * mean_over(time, waves["iload"], start, stop),

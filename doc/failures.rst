@@ -254,6 +254,16 @@ the cycle: an idle droop just past the UDS trip is read as state 1 and fires a 1
 not do because it takes its flash taps from the ladder, while the latches read VOUT 2 to 5 mV low (see Slow droops
 read above state 0). The ripple at tt stays open.
 
+Carry glitches counted as code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold the 2 mA ripple run settled to 5.0 mV with the main code between 71 and 73 fine LSBs, yet the bench
+printed a code cycle of 5 LSBs, over the row's 4. The code is read back as the sum of the unit enables, and at every
+carry between the coarse and the fine units that sum passes through other values for a fraction of a nanosecond (74
+and 75, 22 samples in 5000). The measure now counts only values held for a nanosecond or more, and the same run
+(``signoff sim signoff/gotsag.toml ripple --corner ss_cold``) gives 2 LSBs; tt, which really cycles, gives 48
+rather than 51 on its own run.
+
 Hand-over edges
 ~~~~~~~~~~~~~~~
 

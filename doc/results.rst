@@ -85,9 +85,9 @@ at ss_cold, 1.98 V at ff_hot) unless a row names it.
    * - loop_stability, ripple.cycle_lsb
      - 4 LSB
      - 11
-     - 5
      - 2
-     - missed at tt and ss_cold
+     - 2
+     - missed at tt
    * - uds_threshold, threshold.uds_in_window, 200 samples
      - 0.99
      -

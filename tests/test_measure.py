@@ -233,6 +233,23 @@ def test_ripple_and_code_cycle():
     assert figures["idle_events"] == 0
 
 
+def test_carry_glitches_are_no_code():
+    time = np.arange(0, 2e-6, 0.05e-9)
+    code = 71 + (np.floor(time / 40e-9) % 3)
+    # a 0.2 ns spike of 8 LSBs at every carry, as the coarse enable rises before the fine ones fall
+    spikes = (np.mod(time, 40e-9) < 0.2e-9) & (time > 0)
+    assert measure.held_span(time, code + 8 * spikes, 1e-6, 2e-6) == 2
+    # a level held for 5 ns is a code, however short the window sees it
+    code[(time > 1.5e-6) & (time < 1.505e-6)] = 60
+    assert measure.held_span(time, code + 8 * spikes, 1e-6, 2e-6) == 13
+
+
+def test_held_span_with_nothing_held_fails():
+    time = np.arange(0, 10e-9, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.held_span(time, np.arange(len(time)) * 1.0, 0, 10e-9)
+
+
 def test_iq_adds_the_reference_current_either_way():
     time = np.linspace(0, 2e-6, 2001)
     for reference in (3e-6, -3e-6):

@@ -47,7 +47,7 @@ miss their limit stand on the pending list, `signoff/pending`, with their reason
 | step.settle_ns | 150 ns | 30.3 ns; 49.4 ns worst, at ss_cold | step, VIN 1.62 V, schematic with extracted array |
 | learn.droop_ratio | 0.6 | 0.273, 3 table writes | learn, tt, schematic with extracted array |
 | ripple.ripple_mv | 30 mV | 84.1 mV (missed); 5.0 mV at ss_cold, 18.8 mV at ff_hot | ripple, tt, schematic with extracted array |
-| ripple.cycle_lsb | 4 LSB | 11 LSB (missed); 5 at ss_cold (missed), 2 at ff_hot | ripple, tt, schematic with extracted array |
+| ripple.cycle_lsb | 4 LSB | 11 LSB (missed); 2 at ss_cold and at ff_hot | ripple, tt, schematic with extracted array |
 | threshold.uds_in_window | 0.99 | 1.00 of 200 samples | threshold, ss_cold, schematic with mismatch |
 | iq.iq_ua | 200 uA | 120.2 uA | iq, tt, schematic with extracted array |
 | startup.start_us | 15 us | 7.21 us; 8.88 us at ss_cold | startup, tt, schematic |
