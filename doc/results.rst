@@ -107,8 +107,9 @@ at ss_cold, 1.98 V at ff_hot) unless a row names it.
      - 5.78
      - met
 
-The rows model_agreement, logic_bench, reset_test and the three flow rows have no bench yet and stand on the
-pending list. The pass array is the only block with a layout so far. The same step at VIN 1.62 V with the
+The code cycle at ss_cold is 2 LSBs with the measure that counts only values held for a nanosecond; that run
+printed 5, from carry glitches of the enable sum (see the design failures). The rows model_agreement, logic_bench,
+reset_test and the three flow rows have no bench yet and stand on the pending list. The pass array is the only block with a layout so far. The same step at VIN 1.62 V with the
 schematic array (``signoff sim signoff/gotsag.toml step --schematic --at vdd=1.62``) drooped 115.6, 120.1 and
 133.5 mV at tt, ss_cold and ff_hot, against 113.0, 120.5 and 134.2 mV with the extracted array.
 
