@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-plot step test model params thresholds crossings clean
+.PHONY: all cosim layout layout-plot step test model params thresholds taps crossings clean
 
 all: cosim layout
 
@@ -55,6 +55,10 @@ params:
 # detector trip points over 200 mismatch samples at tt, ss_cold and ff_hot
 thresholds:
 	python3 bench/thresholds.py
+
+# flash latch trip points over 20 mismatch samples at ss_cold, tt and ff_hot
+taps:
+	status=0; for corner in ss_cold tt ff_hot; do python3 bench/taps.py --corner $$corner --out build/taps/$$corner || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings of process, temperature, VIN and passives
 crossings:

@@ -15,25 +15,32 @@ FIGURES = {"UDS": "uds_threshold_mv", "OVS": "ovs_threshold_mv"}
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read_sample(path):
-    """Trip points of one sample from the post.log that the threshold bench leaves, or an error text."""
+def read_figures(path, wanted):
+    """The finite figures named in `wanted` from the 'name = number' lines of a run's log, or an error text."""
     if not path.is_file():
         return None, f"{path}: no such file"
     values = {}
     for line in path.read_text(errors="replace").splitlines():
         match = LINE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                return None, f"{path}: unreadable value in '{line.strip()}'"
-    trips = {}
-    for name, figure in FIGURES.items():
-        value = values.get(figure)
+        if not match or match.group(1) not in wanted:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            return None, f"{path}: unreadable value in '{line.strip()}'"
+    for name in wanted:
+        value = values.get(name)
         if value is None or not math.isfinite(value):
-            return None, f"{path}: no finite {figure}"
-        trips[name] = value
-    return trips, None
+            return None, f"{path}: no finite {name}"
+    return values, None
+
+
+def read_sample(path):
+    """Trip points of one sample from the post.log that the threshold bench leaves, or an error text."""
+    values, problem = read_figures(path, list(FIGURES.values()))
+    if problem:
+        return None, problem
+    return {name: values[figure] for name, figure in FIGURES.items()}, None
 
 
 def statistics(values):

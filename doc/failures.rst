@@ -228,6 +228,16 @@ integral takes microseconds to bring the code down (light-load mean 1.423 V at t
 In the model a 2 mA load at 1.98 V cycles through windows at 549.6 mV peak to peak at tt and 240.2 mV at ff_hot.
 This stays open.
 
+Flash latch offsets against the tap spacing (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flash was sized for a correct decision from 3 mV without mismatch, and its taps are 6 mV apart. The first
+mismatch run of the flash alone (``make taps``, 20 samples at each corner) puts each latch's trip point 12 to 19 mV
+sigma about its tap, so adjacent latches often swap and every state's least width is negative at every corner. The
+3 um by 0.2 um input pair and the latch loads are far too small for a 6 mV step; they need an area several tens of
+times larger, or offset storage, or fewer and wider states. The quantizer is not changed yet, and this stays on the
+pending list.
+
 Ripple bench judged the start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -107,11 +107,12 @@ at ss_cold, 1.98 V at ff_hot) unless a row names it.
      - 5.78
      - met
 
-The code cycle at ss_cold is 2 LSBs with the measure that counts only values held for a nanosecond; that run
-printed 5, from carry glitches of the enable sum (see the design failures). The rows model_agreement, logic_bench,
-reset_test and the three flow rows have no bench yet and stand on the pending list. The pass array is the only block with a layout so far. The same step at VIN 1.62 V with the
-schematic array (``signoff sim signoff/gotsag.toml step --schematic --at vdd=1.62``) drooped 115.6, 120.1 and
-133.5 mV at tt, ss_cold and ff_hot, against 113.0, 120.5 and 134.2 mV with the extracted array.
+The code cycle at ss_cold is 2 LSBs with the measure that counts only values held for a nanosecond; that run printed
+5, from carry glitches of the enable sum (see the design failures). The rows model_agreement, logic_bench,
+reset_test and the three flow rows have no bench yet and stand on the pending list. The pass array is the only block
+with a layout so far. The same step at VIN 1.62 V with the schematic array (``signoff sim signoff/gotsag.toml step
+--schematic --at vdd=1.62``) drooped 115.6, 120.1 and 133.5 mV at tt, ss_cold and ff_hot, against 113.0, 120.5 and
+134.2 mV with the extracted array.
 
 Load step in detail
 -------------------
@@ -208,6 +209,44 @@ every row and ten metal-5 stripes for VIN and VOUT. The cell is 38.4 by 90.5 um 
 
 .. image:: pass_array_layout.png
    :width: 200
+
+Flash trip points
+-----------------
+
+``make taps``, 20 mismatch samples of the flash at each corner (``bench/taps.sp``): VOUT steps through 190 levels
+from 20 mV above VREF to 120 mV below it, each level strobed 20 ns after the last, and each latch's trip point is the
+middle of the two levels around its first high reading. Without mismatch every latch trips 0.65 to 0.7 mV short of
+its tap (one run at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples read
+     - Trip sigma, latches 0 to 6 (mV)
+     - Mean state width (mV)
+     - Least state width (mV)
+   * - ss_cold
+     - 18 of 20
+     - 19.0, 12.4, 14.7, 18.3, 15.9, 16.8, 15.2
+     - 0.6 to 12.9
+     - -52 to -32
+   * - tt
+     - 20 of 20
+     - 17.1, 11.8, 15.1, 18.0, 12.7, 15.1, 18.4
+     - 0.7 to 13.5
+     - -51 to -32
+   * - ff_hot
+     - 20 of 20
+     - 17.9, 12.1, 13.8, 15.5, 15.9, 14.8, 15.3
+     - 2.4 to 12.1
+     - -53 to -29
+
+The taps are 6 mV apart, so with mismatch adjacent latches often swap and no state has a known width. At ss_cold
+two samples have a latch that reads high, low and high again as VOUT falls (no single trip point, counted as
+errors), and seven read some levels out of order. A strobe after a long idle trips up to 31 mV away from one 20 ns
+after the last, because the latch's tail floats between strobes (a second deck run at ss_cold). Each sample took
+about 4 min on one core.
 
 Crossings
 ---------

@@ -79,10 +79,11 @@ unit counts of each run):
     make model
 
 The model's parameters, from block runs of the schematic, the detector's spread over 200 mismatch samples at each
-corner, and each block's shortest bench at the crossings of process, temperature, VIN and passives:
+corner, the flash latches' trip points over 20 samples at each corner, and each block's shortest bench at the crossings of process, temperature, VIN and passives:
 
     make params
     make thresholds
+    make taps
     make crossings
 
 The pass array's layout, drawn by Magic from the kit's device generators into `build/layout`, and its picture in
