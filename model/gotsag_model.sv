@@ -79,16 +79,18 @@ module gotsag_model #(
 
   // run length and records
   real end_ns = 1000.0, sample_ns = 0.1;
-  int  waves, events;
+  int  waves, events, writes, table_file;
 
   initial begin
     if (!$value$plusargs("end_ns=%f", end_ns))       end_ns    = 1000.0;
     if (!$value$plusargs("sample_ns=%f", sample_ns)) sample_ns = 0.1;
     waves  = $fopen("wave.txt", "w");
     events = $fopen("events.txt", "w");
-    if (waves == 0 || events == 0) $fatal(1, "cannot write wave.txt or events.txt");
+    writes = $fopen("writes.txt", "w");
+    if (waves == 0 || events == 0 || writes == 0) $fatal(1, "cannot write wave.txt, events.txt or writes.txt");
     $fdisplay(waves, "time vout iload uds ovs ndump ncoarse nfine written mode code ready qclr err step state");
     $fdisplay(events, "strobe_ns state trained dump_units");
+    $fdisplay(writes, "time_ns state old new code_pre code");
     wait (plant.loaded);
 
     while ($realtime <= end_ns) begin
@@ -100,6 +102,15 @@ module gotsag_model #(
     end
     $fclose(waves);
     $fclose(events);
+    $fclose(writes);
+
+    // learned table, the next run's preload
+    table_file = $fopen("table.txt", "w");
+    if (table_file == 0) $fatal(1, "cannot write table.txt");
+    $fdisplay(table_file, "state entry trained");
+    for (int k = 0; k < 8; k++)
+      $fdisplay(table_file, "%0d %0d %0d", k, ctrl.entry[k], ctrl.trained[k]);
+    $fclose(table_file);
     $finish;
   end
 
@@ -113,5 +124,11 @@ module gotsag_model #(
     #0.001;
     $fdisplay(events, "%.3f %0d %0d %0d", plant.strobe_ns, state, trained, $countones(dump));
   end
+
+  // table writes, one line each
+  always @(posedge clk)
+    if (ctrl.table_write)
+      $fdisplay(writes, "%.3f %0d %0d %0d %0d %0d", $realtime, ctrl.event_state, ctrl.entry_old, ctrl.entry_new,
+                ctrl.code_pre, ctrl.code_searched);
 
 endmodule

@@ -27,8 +27,8 @@ VIN_TYPICAL = 1.80
 
 SOURCES = [ROOT / "model" / "gotsag_model.sv", ROOT / "model" / "gotsag_plant.sv",
            ROOT / "rtl" / "gotsag_ctrl.sv", ROOT / "rtl" / "gotsag_clock_gate.sv"]
-VERILATOR_FLAGS = ["--binary", "--timing", "--x-initial-edge", "-Wno-ZERODLY", "--top-module", "gotsag_model",
-                   "-GPRELOAD=64'h0"]
+VERILATOR_FLAGS = ["--binary", "--timing", "--x-initial-edge", "-Wno-ZERODLY", "--top-module", "gotsag_model"]
+STATES = 8
 
 # load sequences: (time in ns, load in mA) at the start of each 1 ns edge, the end and the sample interval
 LOADS = {
@@ -175,28 +175,62 @@ def scenario_load(scenario):
 
 
 # build
-def build(directory):
-    """Verilate the model once; the stamp holds a digest of the sources and flags."""
+def build(directory, preload=0, jobs=2):
+    """Verilate the model once for each preload; the stamp holds a digest of the sources and flags."""
     directory = Path(directory)
-    binary = directory / "obj" / "Vgotsag_model"
-    digest = hashlib.sha256(" ".join(VERILATOR_FLAGS).encode())
+    flags = VERILATOR_FLAGS + [f"-GPRELOAD=64'h{preload:016x}"]
+    objects = directory / ("obj" if preload == 0 else f"obj_{preload:016x}")
+    binary = objects / "Vgotsag_model"
+    digest = hashlib.sha256(" ".join(flags).encode())
     for source in SOURCES:
         digest.update(source.read_bytes())
-    stamp = directory / "obj" / "stamp"
+    stamp = objects / "stamp"
     if binary.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
         return binary
     if shutil.which("verilator") is None:
         raise RunError("verilator not found")
-    shutil.rmtree(directory / "obj", ignore_errors=True)
-    (directory / "obj").mkdir(parents=True)
-    command = ["verilator", *VERILATOR_FLAGS, "-j", "2", "-Mdir", str(directory / "obj"), *map(str, SOURCES)]
+    shutil.rmtree(objects, ignore_errors=True)
+    objects.mkdir(parents=True)
+    command = ["verilator", *flags, "-j", str(jobs), "-Mdir", str(objects), *map(str, SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
-    (directory / "obj" / "build.log").write_text(result.stdout + result.stderr)
+    (objects / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.is_file():
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
         raise RunError(f"Verilator build failed:\n{tail}")
     stamp.write_text(digest.hexdigest())
     return binary
+
+
+# learned table
+def read_table(path):
+    """Entries and trained flags of the eight states from a run's table.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["state", "entry", "trained"]:
+        raise RunError(f"{path}: no table header")
+    table = {}
+    for words in lines[1:]:
+        try:
+            state, entry, trained = (int(word) for word in words)
+        except ValueError:
+            raise RunError(f"{path}: unreadable table line '{' '.join(words)}'") from None
+        if len(words) != 3 or not 0 <= state < STATES or not 0 <= entry <= 255 or trained not in (0, 1):
+            raise RunError(f"{path}: table line out of range '{' '.join(words)}'")
+        table[state] = (entry, bool(trained))
+    if sorted(table) != list(range(STATES)):
+        raise RunError(f"{path}: the table does not hold states 0 to {STATES - 1} once each")
+    return [table[state] for state in range(STATES)]
+
+
+def preload_of(table):
+    """The RTL's PRELOAD word: trained entries in their byte, an untrained entry as 0."""
+    word = 0
+    for state, (entry, trained) in enumerate(table):
+        if trained:
+            word |= entry << (8 * state)
+    return word
 
 
 # figures

@@ -1,0 +1,2 @@
+.subckt listed_block vin vss
+.ends listed_block
