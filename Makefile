@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-plot step test model params thresholds taps crossings clean
+.PHONY: all cosim layout layout-plot step test model records params thresholds taps crossings clean
 
 all: cosim layout
 
@@ -46,6 +46,10 @@ layout-plot: layout
 model:
 	python3 model/run.py $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
 	python3 model/run.py --corner tt --vin 1.8 --scenario learn --scenario ripple --scenario light $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
+
+# learning records of the loop model, 500 steps up from an empty table at every corner and VIN end
+records:
+	python3 model/records.py --plot build/records/records.png
 
 # the model's parameters from block runs of the schematic, written to model/params
 params:
