@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-plot step test model params thresholds taps crossings clean
+.PHONY: all cosim layout layout-plot step test model params thresholds taps crossings logic clean
 
 all: cosim layout
 
@@ -63,6 +63,10 @@ taps:
 # each block's shortest bench at the crossings of process, temperature, VIN and passives
 crossings:
 	python3 bench/crossings.py
+
+# the controller's self-checking bench in the loop model's plant at tt
+logic:
+	python3 tb/logic.py
 
 # The options go through a file because vlnggen hands its arguments to a
 # second shell, which breaks on the quote in 64'h. ngspice exits with 0

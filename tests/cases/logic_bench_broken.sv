@@ -1,0 +1,3 @@
+module gotsag_logic_bench;
+  initial undeclared = 1;
+endmodule
