@@ -490,16 +490,16 @@ module gotsag_ctrl #(
         pre_valid <= 1'b0;
         hold_off  <= 3'd4;
         drained   <= 1'b0;
-      end else if (release_halve) begin
-        code     <= code >> 1;
-        hold_off <= 3'd4;
-        drained  <= 1'b0;
       end else if (release_end) begin
         // an undershoot before the OVS has gone quiet means that the load had
         // not fallen, and the code from before the release comes back
         mode <= IDLE;
         if (uds_s && ovs_quiet != 2'd2 && code_undo > code)
           code <= code_undo;
+      end else if (release_halve) begin
+        code     <= code >> 1;
+        hold_off <= 3'd4;
+        drained  <= 1'b0;
       end else if (mode == IDLE || (mode == RELEASE && drained && hold_off == '0)) begin
         // once the drain has ended a release integrates as idle does
         code <= err ? code_add(code, IDLE_STEP) : code_sub(code, IDLE_STEP);

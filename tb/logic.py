@@ -49,15 +49,14 @@ MISSES = {
                           "clocks, the length that the design failures give for the learn bench's windows",
     "state0_end": "a state-0 window is meant to end at least one fine LSB above the code before it, so that a "
                   "short climb still makes progress, but the controller's floor is the code before it, so a short "
-                  "climb can end with no move at all",
+                  "climb can end with no move at all; the floor one fine LSB up raised the teaching step's droop at "
+                  "ss_cold, VIN 1.62 V, from 144.0 to 151.3 mV on the loop model, so the controller keeps its floor",
     "reward_neighbour_plan": "the plan scales the untrained neighbour above by (s + 1.5) / (s + 0.5), and since the "
                              "review of the loop model (M5) it takes the learned value unscaled",
     "release_halve": "a release from a window does not clear the flag that marks the end of the drain, so a held "
-                     "OVS halves the code as soon as the hold-off ends, before the OVS has fallen once",
-    "release_uds_held_ovs": "when the synchronised UDS rises while the OVS is still held, the controller halves the "
-                            "code and stays in release rather than ending it and taking back the code from before "
-                            "it, because its halving is tested before the end of the release (seen at VIN 1.98 V, "
-                            "after a release from a window)",
+                     "OVS halves the code as soon as the hold-off ends, before the OVS has fallen once; clearing it "
+                     "raised the teaching step's error at tt, VIN 1.62 V, from 4.0 to 29.4 mV on the loop model, so "
+                     "the controller keeps the early halving",
 }
 
 
