@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-plot step test model records params thresholds taps crossings logic clean
+.PHONY: all cosim layout layout-plot step test model records params thresholds taps crossings logic noise plots clean
 
 all: cosim layout
 
@@ -50,6 +50,14 @@ model:
 # learning records of the loop model, 500 steps up from an empty table at every corner and VIN end
 records:
 	python3 model/records.py --plot build/records/records.png
+
+# the datasheet's curves in doc/, from the last whole sign-off run and make records
+plots:
+	python3 doc/plots.py
+
+# the output noise estimate of the pass array at a fixed 2 mA code, from .noise
+noise:
+	signoff sim signoff/gotsag.toml noise --corner tt
 
 # the model's parameters from block runs of the schematic, written to model/params
 params:

@@ -27,7 +27,8 @@ First review
        that sees the synchronised ready, and the quantizer is cleared only after that.
      - ``step`` prints ``dump_dropouts`` (must be 0; 1 at VIN 1.62 V in the whole sign-off run, from a 0.3 ns
        dip of the enables at the hand-over, on the pending list as ``handover_edges``); controller case
-       ``handover``; the self-checking bench (pending)
+       ``handover``; the logic bench (``logic_bench`` row: checks ``capture_register``, ``capture_qclr``,
+       ``qclr_release``, ``capture_hold``)
    * - 2
      - An overshoot inside the reward window closed the event without a table write. From an empty table the coarse
        search always overshoots, so the table never learned.
@@ -176,14 +177,15 @@ loop model (``make model``). The first controller and the changes found in its s
      - medium
      - The quantizer is re-armed once ready has fallen. A strobe whose entry dumps ends the window with no write
        and is captured with the current code as the code before the event.
-     - controller case ``step_in_window``; the model's record (open on the pending list)
+     - controller case ``step_in_window``; the logic bench's ``window_capture`` check and its random runs; the
+       model's record (open on the pending list)
    * - 22
      - A load pulse that ended between the strobe and the capture let a release fire with the combinational dump
        still on. A neighbour filled at the full value gave a 0.5 to 2.5 mA step 0.6 mA too much.
      - high
      - A release needs ready low. Untrained neighbours take the learned value scaled by the ratio of their slopes;
        the model changed this for the neighbour above (see the next table).
-     - controller cases ``short_pulse`` and ``teach``
+     - controller cases ``short_pulse`` and ``teach``; the logic bench's ``short_pulse`` case
 
 Changes made on the loop model
 ------------------------------
@@ -245,8 +247,10 @@ the plan, which stands on the pending list (``controller_review``).
    * - M9
      - A window release restored the pre-event code under the full load, and the state-0 climb was too slow.
      - high
-     - A release met by UDS before its OVS has been quiet for two clocks restores the code from before it.
-     - controller case ``release_undo``; the model's step sequence at ss_cold, VIN 1.98 V
+     - A release met by UDS before its OVS has been quiet for two clocks restores the code from before it, and
+       ends before a held OVS can halve the code.
+     - controller case ``release_undo``; the logic bench's ``release_undo`` and ``release_uds_held_ovs`` checks;
+       the model's step sequence at ss_cold, VIN 1.98 V
    * - M10
      - At 2 mA a slow droop read as state 1 dumped on top of a code already at the load; the held OVS then doubled
        the search step down past the pre-event code while the synchronised OVS lagged, VOUT collapsed and the same

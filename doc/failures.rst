@@ -296,6 +296,90 @@ while a window or a release is open, windows trained to less than half a unit by
 restores under a new load, and slope quantisation (state 1, 4 units, used for a 1.6 mA step) are the main causes.
 This stays open.
 
+Learning record (open)
+~~~~~~~~~~~~~~~~~~~~~~
+
+The learning record (``make records``) steps the loop model 500 times from the 0.5 mA light load to a level between
+1.0 and 3.5 mA and back, each level held 1.4 to 1.6 us and each edge at a random phase of the clock (seed 20262),
+from an empty table. The table should end near the median step of the steps read as each state, which rises
+evenly with the state (21 to 91 fine LSBs at tt, VIN 1.62 V, and 8 to 32 at 1.98 V). It does not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Median droop, first and last 50 steps (mV)
+     - Steps settled, last 50
+     - Learned table, states 1 to 7 (fine LSBs)
+     - Median step of each state (fine LSBs)
+   * - tt, 1.62 V
+     - 89.9, 77.0
+     - 23
+     - 95 - 98 92 91 85 108
+     - 21 31 44 56 69 82 91
+   * - tt, 1.98 V
+     - 96.1, 82.4
+     - 8
+     - 58 52 40 44 44 44 44
+     - 8 11 16 21 26 31 31
+   * - ss_cold, 1.62 V
+     - 146.1, 130.7
+     - 24
+     - 107 110 121 104 76 100 106
+     - 77 24 35 28 39 55 79
+   * - ss_cold, 1.98 V
+     - 165.3, 295.9
+     - 11
+     - 52 58 - 52 52 46 52
+     - 8 9 8 11 15 19 29
+   * - ff_hot, 1.62 V
+     - 88.8, 65.6
+     - 23
+     - 69 68 83 74 75 - -
+     - 23 39 53 69 80 - -
+   * - ff_hot, 1.98 V
+     - 87.5, 90.2
+     - 9
+     - 40 47 43 43 44 44 -
+     - 9 14 20 25 29 29 -
+
+Each table write measures its step well: at tt, VIN 1.62 V, the 106 writes lie within a few fine LSBs of the step
+that caused them. But only 106 of the 500 steps wrote at all, and 377 strobed three times or more without a write.
+An entry above its step overshoots, the window takes the held OVS for a load release and restores the code from
+before the event under the full load, and the droop that follows strobes again with the same dump. A later strobe
+of such a cycle reads a lower state and writes the whole step into it, so by the end of the record every entry sits
+near the largest step's value. Three changes were tried on the model, with the record and the bench sequences at the
+six corner and VIN pairs, and none was kept:
+
+1. A strobe that arrives while a window's release is still open shows that the load had not fallen, and the entry
+   that overshot is halved. At VIN 1.62 V the steps settled in the last 50 rose to 36 to 44 and the strobes of a
+   60-step record fell from between 277 and 426 to between 162 and 246, but at 1.98 V the entries fell to a few fine
+   LSBs, 1 to 7 of the last 50 steps settled, and the learn bench's ratio at tt, 1.80 V, rose from 0.2 to 0.4.
+2. As 1, with the fast descent after a dump moving at most an eighth of the dump a clock: settled 41 to 46 of 50 at
+   1.62 V with the upper entries within a few LSBs of the medians, but 7 to 19 of 50 at 1.98 V, where the tables
+   ended at 2 to 49 fine LSBs, and a learning ratio of 0.5.
+3. As 2, with a climb after a dump moving at most a quarter of the dump a clock, so that the search follows the
+   plant's gain through the dumped entry: 45 to 46 of 50 settled at 1.62 V, 12 to 18 of 50 at 1.98 V, and the same
+   learning ratio of 0.5.
+
+Even the medians themselves, preloaded at tt, VIN 1.98 V, did not hold: a 30-step record strobed 257 times, and the
+step bench ended 73.8 mV from VREF. There an idle droop at the light load captured a state-0 event just before a
+step, the quantizer was not yet armed again when the step's UDS rose, and the state-0 climb that the missed UDS
+opened let VOUT fall to 0.1 V. The transistor benches therefore still teach themselves from an empty table, and the
+record's table is not used as a preload. This stays open.
+
+Controller against its design notes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench found three places where the controller did not follow its own design notes. A UDS that rose in a
+release while the OVS was still held was met by a halving of the code, because the halving was tested before the
+release's end, and the undo of the release never came; the end is now tested first, which left the step, learn,
+ripple, light-load and record figures of the loop model unchanged at the six corner and VIN pairs. The other two
+were tried and not kept. A state-0 window that ends one fine LSB above the code before it, as the notes say, raised
+the teaching step's droop at ss_cold, VIN 1.62 V, from 144.0 to 151.3 mV on the model. Clearing the drain flag on a
+release from a window, so that a held OVS halves the code only after the drain has ended, raised the teaching step's
+error at tt, VIN 1.62 V, from 4.0 to 29.4 mV. Both stay in the logic bench as listed misses.
+
 First cut
 ---------
 
