@@ -302,7 +302,7 @@ Learning record (open)
 The learning record (``make records``) steps the loop model 500 times from the 0.5 mA light load to a level between
 1.0 and 3.5 mA and back, each level held 1.4 to 1.6 us and each edge at a random phase of the clock (seed 20262),
 from an empty table. The table should end near the median step of the steps read as each state, which rises
-evenly with the state (21 to 91 fine LSBs at tt, VIN 1.62 V, and 8 to 32 at 1.98 V). It does not:
+evenly with the state (21 to 91 fine LSBs at tt, VIN 1.62 V, and 8 to 31 at 1.98 V). It does not:
 
 .. list-table::
    :header-rows: 1
@@ -318,28 +318,28 @@ evenly with the state (21 to 91 fine LSBs at tt, VIN 1.62 V, and 8 to 32 at 1.98
      - 95 - 98 92 91 85 108
      - 21 31 44 56 69 82 91
    * - tt, 1.98 V
-     - 96.1, 82.4
+     - 94.1, 81.2
      - 8
      - 58 52 40 44 44 44 44
-     - 8 11 16 21 26 31 31
+     - 8 11 16 21 26 31 30
    * - ss_cold, 1.62 V
-     - 146.1, 130.7
-     - 24
-     - 107 110 121 104 76 100 106
-     - 77 24 35 28 39 55 79
+     - 146.1, 104.4
+     - 17
+     - 69 95 101 118 80 87 128
+     - 34 26 36 45 54 64 86
    * - ss_cold, 1.98 V
-     - 165.3, 295.9
+     - 165.3, 161.3
      - 11
      - 52 58 - 52 52 46 52
-     - 8 9 8 11 15 19 29
+     - 8 9 8 11 16 19 29
    * - ff_hot, 1.62 V
      - 88.8, 65.6
      - 23
      - 69 68 83 74 75 - -
      - 23 39 53 69 80 - -
    * - ff_hot, 1.98 V
-     - 87.5, 90.2
-     - 9
+     - 87.5, 87.1
+     - 8
      - 40 47 43 43 44 44 -
      - 9 14 20 25 29 29 -
 
@@ -374,7 +374,8 @@ Controller against its design notes
 The logic bench found three places where the controller did not follow its own design notes. A UDS that rose in a
 release while the OVS was still held was met by a halving of the code, because the halving was tested before the
 release's end, and the undo of the release never came; the end is now tested first, which left the step, learn,
-ripple, light-load and record figures of the loop model unchanged at the six corner and VIN pairs. The other two
+ripple, light-load and 48-event record figures of the loop model unchanged at the six corner and VIN pairs (the
+learning record's table above is with it). The other two
 were tried and not kept. A state-0 window that ends one fine LSB above the code before it, as the notes say, raised
 the teaching step's droop at ss_cold, VIN 1.62 V, from 144.0 to 151.3 mV on the model. Clearing the drain flag on a
 release from a window, so that a held OVS halves the code only after the drain has ended, raised the teaching step's
