@@ -11,7 +11,7 @@ COSIM_FLAGS := --top-module gotsag_cosim --x-initial-edge $(if $(PRELOAD),-GPREL
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-plot step test model params thresholds taps crossings clean
+.PHONY: all cosim layout layout-plot step test model params thresholds taps crossings flow clean
 
 all: cosim layout
 
@@ -75,6 +75,10 @@ $(COSIM_DIR)/gotsag_cosim.so: $(COSIM_RTL) Makefile
 	cd $(COSIM_DIR) && ngspice vlnggen -- -f $(CURDIR)/$(COSIM_DIR)/verilator.f $(addprefix $(CURDIR)/,$(COSIM_RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	tr -d '\n' < $(COSIM_DIR)/gotsag_cosim_obj_dir/outputs.h | grep -q 'out0.*out1.*out2'
+
+# the controller through the stock OpenROAD flow, run in build/flow
+flow:
+	python3 flow/run.py --work build/flow
 
 clean:
 	rm -rf build
