@@ -290,7 +290,8 @@ module gotsag_ctrl #(
       if (3'(k) == event_state) begin
         entry_write[k] = table_write;
       end else if (k != 0 && !trained[k] && (k == int'(event_state) + 1 || k + 1 == int'(event_state))) begin
-        entry_next[k]  = k > int'(event_state) ? target : scaled(target, 4'(2 * k + 1), {event_state, 1'b1});
+        // the neighbour below is state k + 1's, so its divisor is a constant of k
+        entry_next[k]  = k > int'(event_state) ? target : scaled(target, 4'(2 * k + 1), 4'(2 * k + 3));
         entry_write[k] = table_write;
       end
     end
