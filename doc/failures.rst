@@ -381,6 +381,43 @@ the teaching step's droop at ss_cold, VIN 1.62 V, from 144.0 to 151.3 mV on the 
 release from a window, so that a held OVS halves the code only after the drain has ended, raised the teaching step's
 error at tt, VIN 1.62 V, from 4.0 to 29.4 mV. Both stay in the logic bench as listed misses.
 
+Controller flow
+---------------
+
+Delay cells as port buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stock port buffering placed clkdlybuf4s15_1 cells on the inputs and outputs, and the resizer keeps a buffer's
+footprint, so they stayed on the event path, 7.63 ns at the slow corner. The flow now buffers the ports with
+sky130_fd_sc_hd__buf_4, which gave 6.93 ns.
+
+Propagated power activity
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Propagating a switching activity from the inputs through the adders and the neighbour scaling's divider gave 0.52 W
+for the controller. The power report now gives every data net 0.1 transitions a clock, with the gated clocks
+following their enables, an assumption rather than a simulated activity.
+
+Flow run time
+~~~~~~~~~~~~~
+
+With the stock repair of every endpoint's negative slack at 40 % utilisation the flow took 39.5 min on two cores,
+and the repair, which could not close a path 40 ns long, grew the cells from 53,000 to 79,000 um2. Repairing the
+worst 5 % of endpoints at 30 % utilisation and a placement density of 0.5 gave 30.7 min.
+
+Controller timing and power (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed controller misses setup by 41.6 ns at the slow corner (ss, -40 C, 1.60 V Liberty with a 5 % derate) and
+5.1 ns at the fast one (``signoff sim signoff/gotsag.toml flow``). The worst path runs from err through the window
+search, the reward's target and the table update to the entries, about 180 cell levels, and the neighbour scaling
+divided by the event's state through a ripple divider. The divisor is now a constant of each neighbour, which gives
+the same result; on a scratch copy that alone cut the cells from 6646 to 5575 before layout and left the slack at
+-23.6 ns, so the reward needs a register stage. The event path takes 4.1 ns from q and 6.9 ns from ready and ovs,
+through the drain and the sigma-delta adder, to the enables, against its 3.0 ns, and the clocked enables settle
+14.8 ns after the clock where the cosimulation's bridges assume 3.0 ns. At the assumed activity the controller draws
+1644 uA at 1.8 V against the 70 uA that the plan gives it. These stay open.
+
 First cut
 ---------
 
