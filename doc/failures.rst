@@ -408,15 +408,15 @@ worst 5 % of endpoints at 30 % utilisation and a placement density of 0.5 gave 3
 Controller timing and power (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The routed controller misses setup by 41.6 ns at the slow corner (ss, -40 C, 1.60 V Liberty with a 5 % derate) and
-5.1 ns at the fast one (``signoff sim signoff/gotsag.toml flow``). The worst path runs from err through the window
+The routed controller missed setup by 41.6 ns at the slow corner (ss, -40 C, 1.60 V Liberty with a 5 % derate) and
+5.1 ns at the fast one (``signoff sim signoff/gotsag.toml flow``). The worst path ran from err through the window
 search, the reward's target and the table update to the entries, about 180 cell levels, and the neighbour scaling
 divided by the event's state through a ripple divider. The divisor is now a constant of each neighbour, which gives
-the same result; on a scratch copy that alone cut the cells from 6646 to 5575 before layout and left the slack at
--23.6 ns, so the reward needs a register stage. The event path takes 4.1 ns from q and 6.9 ns from ready and ovs,
+the same result, and the flow in the whole sign-off run then missed setup by 16.1 ns at the slow corner and met it
+at the fast one, so the reward still needs a register stage. The event path takes 6.9 ns from ready and ovs,
 through the drain and the sigma-delta adder, to the enables, against its 3.0 ns, and the clocked enables settle
-14.8 ns after the clock where the cosimulation's bridges assume 3.0 ns. At the assumed activity the controller draws
-1644 uA at 1.8 V against the 70 uA that the plan gives it. These stay open.
+13.8 ns after the clock where the cosimulation's bridges assume 3.0 ns. At the assumed activity the controller draws
+1483 uA at 1.8 V against the 70 uA that the plan gives it. These stay open.
 
 First cut
 ---------

@@ -3,18 +3,19 @@ Results
 
 The figures come from these runs, and each table names its own:
 
-* the whole sign-off run, ``signoff run signoff/gotsag.toml -j 6`` in the working copy, of the circuits and
-  controller committed as "Crossings: each block's shortest bench at eight crossings of process, temperature, VIN
-  and passives", on the transistor-level schematic with estimated wire loads, the pass array extracted from its
-  layout (capacitance only), and the controller's RTL in the loop through ngspice's d_cosim. Its spec check took
-  587 s, with two more simulations of another run sharing the machine;
+* the whole sign-off run of ``.ci/run`` on a clean clone of the commit "Pending and design failures follow the
+  controller's reset test and flow", on the transistor-level schematic with estimated wire loads, the pass array
+  extracted from its layout (capacitance only), and the controller's RTL in the loop through ngspice's d_cosim. The
+  step bench there also runs the threshold, unit and timing decks at its corner and VIN, and the loop model on the
+  same step with the parameters they give;
 * the pass array's own configuration, ``signoff run signoff/gotsag_pass_array.toml`` (DRC, LVS, extraction and its
   unit current row);
 * the loop model, ``make model``: the same RTL with a real-number plant whose parameters come from block runs of the
-  schematic (``make params``, files in ``model/params``);
+  schematic (``make params``, files in ``model/params``), and its learning records, ``make records``;
 * the crossings, ``make crossings``: each block's shortest bench at eight crossings of process, temperature, VIN and
   passives, on the schematic;
-* the detector's spread runs, ``make thresholds``: 200 mismatch samples of the threshold bench at each corner.
+* the detector's spread runs, ``make thresholds``: 200 mismatch samples of the threshold bench at each corner;
+* the output noise estimate, ``make noise``, on the schematic pass array.
 
 The tables were copied from ``build/signoff/gotsag/spec/values.csv`` and the benches' own output of that run, and
 from the printed tables of the other runs.
@@ -106,13 +107,30 @@ at ss_cold, 1.98 V at ff_hot) unless a row names it.
      - 8.88
      - 5.78
      - met
+   * - model_agreement, step.model_error_mv, VIN 1.62 V
+     - 15 mV
+     - 4.5
+     - (23.5)
+     - (5.1)
+     - met (the row holds at tt)
+   * - logic_bench, logic.failures
+     - 0
+     - 0
+     -
+     -
+     - met
+   * - reset_test, reset.unknown_outputs
+     - 0
+     - 0
+     -
+     -
+     - met
 
-The code cycle at ss_cold is 2 LSBs with the measure that counts only values held for a nanosecond; that run printed
-5, from carry glitches of the enable sum (see the design failures). The rows model_agreement, logic_bench,
-reset_test and the three flow rows have no bench yet and stand on the pending list. The pass array is the only block
-with a layout so far. The same step at VIN 1.62 V with the schematic array (``signoff sim signoff/gotsag.toml step
---schematic --at vdd=1.62``) drooped 115.6, 120.1 and 133.5 mV at tt, ss_cold and ff_hot, against 113.0, 120.5 and
-134.2 mV with the extracted array.
+The step bench prints model_error_mv at every corner and VIN; the row holds it at tt, VIN 1.62 V, and the figures in
+parentheses are printed only. The three flow rows are in the controller's section below. The pass array is the only
+block with a layout so far. The same step at VIN 1.62 V with the schematic array (``signoff sim signoff/gotsag.toml
+step --schematic --at vdd=1.62``, an earlier run) drooped 115.6, 120.1 and 133.5 mV at tt, ss_cold and ff_hot,
+against 113.0, 120.5 and 134.2 mV with the extracted array.
 
 Load step in detail
 -------------------
@@ -184,6 +202,50 @@ teaching step trained state 5 and fires nothing.
 In the learn bench the eight droops were 1067, 592, 442, 420, 300, 281, 352 and 291 mV, with 3 table writes, and
 the worst overshoot on a release was 371 mV. The bias draws 29.3 uA at tt, 23.9 uA at ss_cold and 38.1 uA at
 ff_hot in the start-up bench.
+
+Loop model beside the transistors
+---------------------------------
+
+Same run. At each corner and VIN the step bench runs the threshold, unit and timing decks on the same netlists,
+writes the loop model's parameters from them, and runs the model on the step bench's own load sequence from an
+empty table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Transistor droop (mV)
+     - Model droop (mV)
+     - model_error_mv
+   * - tt, 1.62 V
+     - 113.0
+     - 117.5
+     - 4.5
+   * - tt, 1.98 V
+     - 1092.7
+     - 799.8
+     - 292.8
+   * - ss_cold, 1.62 V
+     - 120.5
+     - 144.0
+     - 23.5
+   * - ss_cold, 1.98 V
+     - 116.5
+     - 138.3
+     - 21.8
+   * - ff_hot, 1.62 V
+     - 134.2
+     - 129.0
+     - 5.1
+   * - ff_hot, 1.98 V
+     - 262.6
+     - 119.2
+     - 143.4
+
+The model_agreement row, at tt and VIN 1.62 V, is met. At ss_cold the model droops 22 to 24 mV more than the
+transistors, and at VIN 1.98 V, where the teaching step does not settle on either, the two part by up to 293 mV.
+At tt and VIN 1.62 V the parameters from these decks lie within 0.1 mV and 0.01 ns of those in ``model/params``,
+which ``make params`` wrote from the same decks before the bias start-up change, and the unit current is the same.
 
 Pass array layout
 -----------------
@@ -319,20 +381,27 @@ Planted faults
 --------------
 
 Each fault is a patch in ``tests/faults`` whose first lines say that it is a deliberate test bug. The sign-off
-command applies it to a copy of the project and reruns the check it names, which must fail there.
+command applies it to a copy of the project and reruns the check it names, which must fail there. In the whole
+sign-off run the three faults of the regulator's configuration took 297 s together and the pass array's 4 s, and
+each was caught.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Caught by
-     - Time
    * - the undershoot comparator's inputs swapped (``detector_uds_swapped``)
-     - uds_threshold, 200 samples at ss_cold
-     - 565 s on eight cores (``signoff run signoff/gotsag.toml --only faults -j 8``)
+     - uds_threshold: 0.86 of 200 samples at ss_cold
+   * - the coarse pass unit's schematic at twice its channel length (``pass_unit_double_length``), so that the unit
+       bench from which the loop model takes its unit current no longer matches the drawn array
+     - model_agreement: 471.6 mV at tt, VIN 1.62 V
+   * - qclr asserted at the capture edge (``logic_qclr_at_capture``)
+     - logic_bench: 702 failures
    * - one enable via left out of the pass array (``pass_array_open_enable``)
      - LVS of the pass array
-     - 3 s
+
+The reset test's own fault, the registered dump left out of the reset (``ctrl_dump_reset_dropped``), is applied by
+``tests/test_reset.py`` to a copy of the controller, where the reset test finds unknown output bits.
 
 Loop model
 ----------
@@ -413,6 +482,74 @@ ripple at tt, 1.80 V, does not: the model settles at 7.7 mV and the schematic cy
 schematic's flash reads an idle droop as state 1 (see the design failures). At VIN 1.98 V both miss, by different
 figures, and ss_cold at 1.98 V meets the function row on the schematic (5.2 mV) while the model misses it (173.9 mV).
 
+Learning record
+---------------
+
+``make records``: 500 steps up from the 0.5 mA light load to a level between 1.0 and 3.5 mA and back, each level
+held 1.4 to 1.6 us, each edge at a random phase of the clock, on the loop model from an empty table. The table does
+not converge to the steps that each state reads; the figures and the cause are in the design failures (Learning
+record), and ``doc/learning_record.png`` shows the droop against the step number.
+
+Controller benches
+------------------
+
+Same run, with no transistor corner. The logic bench (``tb/logic.py``) runs the controller with the loop model's
+plant at tt, VIN 1.62 V, through six directed cases and two records of 300 random load events (seed 4049, one at
+VIN 1.62 V and one at 1.98 V), with an empty and a trained preload. Its 32 checks work out each rule from the ports
+and compare. It reports 0 failures; four checks fail and stay in as listed misses, with their reasons:
+``window_length_plan`` (the plan's 16-clock window against the controller's 31), ``reward_neighbour_plan`` (the
+neighbour above takes the learned value unscaled since M5), and ``state0_end`` and ``release_halve`` (see the design
+failures, Controller against its design notes). The reset test (``bench/reset.py``, Icarus) checks 272 samples of
+every output bit for each preload after two resets and finds no unknown bit.
+
+The flow (``flow/run.py``, bench ``flow``) runs the stock OpenROAD flow on the controller with sky130_fd_sc_hd at
+50 MHz, with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, a 5 % derate, and a 3.0 ns
+maximum delay from q, ready and ovs to the unit enables; each corner is timed in its own session on the routed
+database with its extracted parasitics. Power uses the typical Liberty at 1.8 V with every data net at 0.1
+transitions a clock, an assumption.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+     - Status
+   * - setup slack
+     - 0 ns
+     - -16.108
+     - 0.978
+     - missed at the slow corner
+   * - hold slack
+     - 0 ns
+     - 0.414
+     - 0.105
+     - met
+   * - event path, q, ready and ovs to the enables
+     - 3.0 ns
+     - 6.944
+     -
+     - missed (printed, no row)
+   * - clocked enables after the clock
+     - 3.0 ns in the cosimulation
+     - 13.828
+     -
+     - missed (printed, no row)
+
+Routing, DRC and antenna violations are 0, as are slew and capacitance violations. The core is 148,016 um2 with 9
+clock gates, and the controller draws 2669 uW (1483 uA at 1.8 V) at the assumed activity. The worst setup path is
+the reward's, from err through the window search, the target and the table update to the entries (see the design
+failures).
+
+Noise estimate
+--------------
+
+``make noise`` (``bench/noise.sp``, .noise at tt, VIN 1.80 V, schematic pass array): four coarse units carry a
+noiseless 2 mA sink into 200 pF, VOUT 1.392 V. The output noise density is 61.9 nV/rtHz at 1 kHz and 3.4 nV/rtHz at
+1 MHz, 9.4 uV rms from 10 Hz to 100 MHz. This is an estimate: ngspice has no periodic noise analysis, so the clocked
+loop, whose limit cycle and idle ripple (the ripple rows) are far larger, is held at one code.
+
 Detector spread
 ---------------
 
@@ -468,8 +605,9 @@ was made before the bias start-up change, which moved the running bias current b
 CPU time
 --------
 
-Wall times in the whole sign-off run, with six simulations and two of another run sharing eight cores, so each is
-above its time on an idle core. They are the times between the deck's writing and its measurement's output.
+Wall times in the whole sign-off run of ``.ci/run`` on a clean clone, with up to six simulations and the flow sharing
+eight cores, so each is above its time on an idle core. They are the times from a run folder's first file to its
+last.
 
 .. list-table::
    :header-rows: 1
@@ -477,21 +615,30 @@ above its time on an idle core. They are the times between the deck's writing an
    * - Bench
      - Budget on one core
      - Measured
-   * - step (each corner and VIN)
+   * - step (each corner and VIN), with its block decks and the loop model
      - 4 min
-     - 2.9 to 3.4 min
+     - 6.6 to 7.2 min
    * - learn
      - 8 min
-     - 6.9 min
-   * - ripple (each corner), now 3 us
+     - 9.3 min
+   * - ripple (each corner), 3 us
      - 3 min
-     - 5.0 to 6.2 min
+     - 5.8 to 8.1 min
    * - iq
      - 2 min
-     - 2.5 min
+     - 2.9 min
    * - startup (each corner)
      - 1 min
-     - 0.1 min
+     - 0.1 to 0.2 min
+   * - logic, reset and flow
+     - 10 min
+     - 0.9, 0.0 and 36.0 min (flow on two cores)
    * - spec check of the whole run
      - 30 min for CI
-     - 9.8 min
+     - 45.6 min
+   * - planted faults of the regulator's configuration
+     -
+     - 4.9 min
+   * - ``.ci/run`` in all
+     - 30 min
+     - 51.2 min

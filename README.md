@@ -34,10 +34,11 @@ still had to make and adds it to the table entry, so the next event of the same 
 
 ## Results
 
-The figures below come from the whole sign-off run recorded in the Results document (`doc/results.rst`), on the
-transistor-level schematic with estimated wire loads, the pass array extracted from its layout, and the
-controller's RTL in the loop through ngspice's d_cosim. The pass array is the only block drawn so far. Figures that
-miss their limit stand on the pending list, `signoff/pending`, with their reason.
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone, recorded in the Results document
+(`doc/results.rst`), on the transistor-level schematic with estimated wire loads, the pass array extracted from its
+layout, and the controller's RTL in the loop through ngspice's d_cosim. The pass array is the only block drawn so far.
+Figures that miss their limit stand on the pending list, `signoff/pending`, with their reason. The datasheet
+(`doc/datasheet.rst`) gathers them with the curves.
 
 | Figure | Limit | Value | Run, corner, netlist |
 |---|---|---|---|
@@ -45,12 +46,18 @@ miss their limit stand on the pending list, `signoff/pending`, with their reason
 | step.vout_error_mv | 25 mV | 16.9 mV worst at VIN 1.62 V; 151.4 mV at ff_hot and 120.5 mV at tt, 1.98 V (missed), 5.2 mV at ss_cold, 1.98 V | step, every corner, schematic with extracted array |
 | step.droop_mv | 150 mV | 113.0 mV; 134.2 mV worst, at ff_hot | step, VIN 1.62 V, schematic with extracted array |
 | step.settle_ns | 150 ns | 30.3 ns; 49.4 ns worst, at ss_cold | step, VIN 1.62 V, schematic with extracted array |
+| step.model_error_mv | 15 mV | 4.5 mV (model 117.5 against 113.0 mV) | step, tt, VIN 1.62 V, model beside schematic with extracted array |
 | learn.droop_ratio | 0.6 | 0.273, 3 table writes | learn, tt, schematic with extracted array |
 | ripple.ripple_mv | 30 mV | 84.1 mV (missed); 5.0 mV at ss_cold, 18.8 mV at ff_hot | ripple, tt, schematic with extracted array |
 | ripple.cycle_lsb | 4 LSB | 11 LSB (missed); 2 at ss_cold and at ff_hot | ripple, tt, schematic with extracted array |
 | threshold.uds_in_window | 0.99 | 1.00 of 200 samples | threshold, ss_cold, schematic with mismatch |
 | iq.iq_ua | 200 uA | 120.2 uA | iq, tt, schematic with extracted array |
 | startup.start_us | 15 us | 7.21 us; 8.88 us at ss_cold | startup, tt, schematic |
+| logic.failures | 0 | 0 (four listed misses) | logic bench, controller RTL with the model's plant |
+| reset.unknown_outputs | 0 | 0 | reset test, controller RTL in Icarus |
+| flow.setup_slack_ns | 0 ns | -16.1 ns at the slow corner (missed), 1.0 ns at the fast | flow, routed controller |
+| flow.hold_slack_ns | 0 ns | 0.105 ns | flow, routed controller |
+| flow.violations | 0 | 0 | flow, routed controller |
 | pass_array.unit_ma | at least 0.20 mA | 0.461 mA; 0.215 mA at ss_cold | pass array configuration, tt, extracted |
 | learn.droop_ratio | 0.6 | 0.223 | loop model, tt, VIN 1.80 V |
 | ripple.ripple_mv | 30 mV | 7.7 mV at tt, 3.1 mV at ss_cold, 12.8 mV at ff_hot | loop model, the rows' corners |
@@ -58,9 +65,11 @@ miss their limit stand on the pending list, `signoff/pending`, with their reason
 At VIN 1.62 V the regulator meets its load-step rows at every corner: the learned dump fires on the measured step,
 no dump unit is lost at the hand-over, and the main code settles within 50 ns. At VIN 1.98 V the first step from an
 empty table does not settle, and the measured step meets the function row only at ss_cold. The 2 mA ripple is met at
-ss_cold and ff_hot; at tt an idle droop read as a load step keeps a 200 ns cycle going. The Results document holds
-every corner, the step's detail, the pass array, the crossings, the model's table, the detector's spread and the CPU
-times.
+ss_cold and ff_hot; at tt an idle droop read as a load step keeps a 200 ns cycle going. The controller's reward path
+is too long for 50 MHz at the slow corner, and its event path takes 6.9 ns against 3.0. The loop model's learning
+record does not converge, so the per-corner preload is not built and the benches teach themselves. The Results
+document holds every corner, the step's detail, the model beside the transistors, the pass array, the crossings,
+the model's table, the controller's benches and flow, the detector's spread and the CPU times.
 
 ## Use
 
@@ -74,9 +83,18 @@ every configuration in `signoff/`:
     make test
 
 The loop model at every corner and VIN end, in seconds (`--plots` on `model/run.py` draws VOUT, the load and the
-unit counts of each run):
+unit counts of each run), and its 500-step learning records at every corner and VIN end, in a few minutes:
 
     make model
+    make records
+
+The controller's logic bench, its OpenROAD flow (about 40 min on two cores), the output noise estimate, and the
+datasheet's curves from the last whole sign-off run and the records:
+
+    make logic
+    make flow
+    make noise
+    make plots
 
 The model's parameters, from block runs of the schematic, the detector's spread over 200 mismatch samples at each
 corner, the flash latches' trip points over 20 samples at each corner, and each block's shortest bench at the crossings of process, temperature, VIN and passives:
@@ -98,7 +116,8 @@ One bench at one corner, for example:
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+The project needs ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout,
 Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
 `signoff` judges every row of the specification over the corners and prints a verdict on its last line. Only the
 verdict `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -110,9 +129,10 @@ verdict `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 | spice/ | one hand-written subcircuit a file, with the reason for each size beside the device |
 | rtl/ | the controller and its one-vector cosimulation wrapper |
 | layout/ | the pass array's Magic script and the script that draws its picture |
-| bench/ | the ngspice decks, the controller harness, the measurement script, the detector spread and crossing scripts |
+| bench/ | the ngspice decks, the controller harness, the step bench's command with the model beside it, the measurement script, the detector spread, flash, crossing and reset scripts |
 | model/ | the loop model: the controller's RTL with a real-number plant, its parameter extraction and parameters |
-| tb/ | directed tests of the controller's sequences |
+| tb/ | directed tests of the controller's sequences, its logic bench around the model's plant and its reset test |
+| flow/ | the controller's OpenROAD flow script, SDC and report script |
 | signoff/ | the configurations (the regulator, and the pass array alone), the locked limits and the pending list |
-| doc/ | design review, design failures and results |
+| doc/ | datasheet, design review, design failures, results, and the script that draws the datasheet's curves |
 | tests/ | tests of the measurement script and the controller cases |
