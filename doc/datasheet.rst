@@ -171,9 +171,38 @@ it. The step figures are taken after the bench has taught its table with one ste
      -
      -
      - model and schematic
+   * - Failed checks of the controller's logic bench
+     - 0
+     - 0
+     -
+     -
+     - RTL with the model's plant
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - Setup slack of the routed controller at 50 MHz, slow and fast Liberty
+     - 0 ns
+     - -16.1 (missed)
+     -
+     -
+     - routed gate netlist
+   * - Hold slack of the routed controller
+     - 0 ns
+     - 0.105
+     -
+     -
+     - routed gate netlist
+   * - Routing and DRC violations of the routed controller
+     - 0
+     - 0
+     -
+     -
+     - routed gate netlist
 
-The controller's own rows come from the same run: the logic bench reports 0 failures and the reset test 0 unknown
-output bits. Its flow on sky130_fd_sc_hd at 50 MHz, timed on the routed netlist with its extracted parasitics,
+The controller's rows come from the same run, with no transistor corner. Its flow on sky130_fd_sc_hd at 50 MHz, timed on the routed netlist with its extracted parasitics,
 routes with no violation and meets hold, but misses setup by 16.1 ns at the slow corner, and its event path takes
 6.9 ns against the 3.0 ns budget. The core is 148,016 um2.
 
