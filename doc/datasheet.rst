@@ -202,9 +202,9 @@ it. The step figures are taken after the bench has taught its table with one ste
      -
      - routed gate netlist
 
-The controller's rows come from the same run, with no transistor corner. Its flow on sky130_fd_sc_hd at 50 MHz, timed on the routed netlist with its extracted parasitics,
-routes with no violation and meets hold, but misses setup by 16.1 ns at the slow corner, and its event path takes
-6.9 ns against the 3.0 ns budget. The core is 148,016 um2.
+The controller's rows come from the same run, with no transistor corner. Its flow on sky130_fd_sc_hd at 50 MHz,
+timed on the routed netlist with its extracted parasitics, routes with no violation and meets hold, but misses setup
+by 16.1 ns at the slow corner, and its event path takes 6.9 ns against the 3.0 ns budget. The core is 148,016 um2.
 
 Operation
 ---------
