@@ -57,7 +57,7 @@ module gotsag_plant (
   real ovs_trip_mv, ovs_delay_ns, ovs_release_ns;
   real strobe_delay_ns, ready_delay_ns, clear_delay_ns, err_delay_ns, driver_delay_ns;
   real tap_mv[TAPS];
-  real unit_vout_v[], unit_ma[];
+  real unit_vout_v[], unit_ma[], fine_ma[];
   real load_ns[], load_ma[];
   bit  loaded = 1'b0;
 
@@ -114,9 +114,11 @@ module gotsag_plant (
     count = int'(number(file));
     unit_vout_v = new[count];
     unit_ma     = new[count];
+    fine_ma     = new[count];
     for (int k = 0; k < count; k++) begin
       unit_vout_v[k] = number(file);
       unit_ma[k]     = number(file);
+      fine_ma[k]     = number(file);
     end
 
     count = int'(number(file));
@@ -130,17 +132,19 @@ module gotsag_plant (
     loaded = 1'b1;
   end
 
-  // unit current, interpolated in the corner's table
+  // unit and fine finger currents, interpolated in the corner's tables
   int segment = 0;
 
-  function automatic real unit_current(input real v);
+  function automatic real unit_current(input real v, input bit finger);
     int last = unit_vout_v.size() - 1;
-    if (v <= unit_vout_v[0])    return 1e-3 * unit_ma[0];
-    if (v >= unit_vout_v[last]) return 1e-3 * unit_ma[last];
+    real low, high;
+    if (v <= unit_vout_v[0])    return 1e-3 * (finger ? fine_ma[0] : unit_ma[0]);
+    if (v >= unit_vout_v[last]) return 1e-3 * (finger ? fine_ma[last] : unit_ma[last]);
     while (segment > 0 && v < unit_vout_v[segment]) segment--;
     while (segment < last - 1 && v > unit_vout_v[segment + 1]) segment++;
-    return 1e-3 * (unit_ma[segment] + (unit_ma[segment + 1] - unit_ma[segment])
-                 * (v - unit_vout_v[segment]) / (unit_vout_v[segment + 1] - unit_vout_v[segment]));
+    low  = finger ? fine_ma[segment] : unit_ma[segment];
+    high = finger ? fine_ma[segment + 1] : unit_ma[segment + 1];
+    return 1e-3 * (low + (high - low) * (v - unit_vout_v[segment]) / (unit_vout_v[segment + 1] - unit_vout_v[segment]));
   endfunction
 
   // load profile, piecewise linear
@@ -193,7 +197,7 @@ module gotsag_plant (
     vout_last = vout;
     vcap      = vcap + 1e-9 * step_ns * i_net / CAP;
     repeat (2) begin
-      i_array = (n_dump + n_coarse + n_fine / 8.0) * unit_current(vout);
+      i_array = (n_dump + n_coarse) * unit_current(vout, 1'b0) + n_fine * unit_current(vout, 1'b1);
       i_load  = i_set * compliance(vout);
       i_net   = i_array - i_load;
       vout    = vcap + ESR * i_net;

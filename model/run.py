@@ -145,7 +145,7 @@ def write_plant_file(path, params, load, step_ns=STEP_NS):
     lines = [f"{x:.9g}" for x in [step_ns, params["vin"]] + [params[name] for name in SCALARS]]
     lines.append(" ".join(f"{x:.9g}" for x in params["tap_mv"]))
     lines.append(str(len(params["unit_vout_v"])))
-    lines += [f"{v:.9g} {i:.9g}" for v, i in zip(params["unit_vout_v"], params["unit_ma"])]
+    lines += [f"{v:.9g} {i:.9g} {f:.9g}" for v, i, f in zip(params["unit_vout_v"], params["unit_ma"], params["fine_ma"])]
     lines.append(str(len(load)))
     lines += [f"{t:.9g} {i:.9g}" for t, i in load]
     Path(path).write_text("\n".join(lines) + "\n")

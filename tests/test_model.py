@@ -19,6 +19,9 @@ spec.loader.exec_module(run)
 CAP = 200e-12
 LOAD_MA = 3.5
 COARSE_ON = 8
+FINE_ON = 4
+# a fine finger at a fifth of a unit here, so a plant that took an eighth of the unit would show
+FINE_SHARE = 0.2
 
 
 def runner(*args):
@@ -32,6 +35,7 @@ def fixed_code(tmp_path_factory):
         pytest.fail("verilator not found")
     work = tmp_path_factory.mktemp("plant_fixed")
     params = run.read_params(PARAMS / "tt_1v62.txt", "tt", 1.62)
+    params["fine_ma"] = [FINE_SHARE * value for value in params["unit_ma"]]
     run.write_plant_file(work / "plant.txt", params, run.load_points([(0.5, LOAD_MA)]))
     sources = [CASES / "model_plant_fixed.sv", ROOT / "model" / "gotsag_plant.sv"]
     built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-ZERODLY", "-j", "2", "--top-module",
@@ -50,11 +54,13 @@ def test_slope_follows_the_current_balance(fixed_code):
     trace, _, params = fixed_code
     time, vout = trace[:, 0], trace[:, 1]
     unit = 1e-3 * np.interp(vout, params["unit_vout_v"], params["unit_ma"])
-    expected = (COARSE_ON * unit - 1e-3 * LOAD_MA) / CAP * 1e-9
+    fine = 1e-3 * np.interp(vout, params["unit_vout_v"], params["fine_ma"])
+    array = COARSE_ON * unit + FINE_ON * fine
+    expected = (array - 1e-3 * LOAD_MA) / CAP * 1e-9
     chosen = np.nonzero((time > 10.0) & (time < 50.0))[0]
     measured = (vout[chosen + 50] - vout[chosen - 50]) / (time[chosen + 50] - time[chosen - 50])
     assert np.all(np.abs(measured / expected[chosen] - 1) < 0.02), (measured.min(), measured.max())
-    assert np.allclose(trace[chosen, 2], COARSE_ON * unit[chosen], rtol=1e-6)
+    assert np.allclose(trace[chosen, 2], array[chosen], rtol=1e-6)
 
 
 def test_uds_follows_its_trip_by_its_delay(fixed_code):

@@ -25,8 +25,12 @@ module model_plant_fixed;
 
   always #10.0 clk = ~clk;
 
-  // eight coarse units from 1 ns, no controller
-  initial #1.0 coarse = 24'hff;
+  // eight coarse units and four fine units from 1 ns, no controller
+  initial begin
+    #1.0;
+    coarse = 24'hff;
+    fine   = 8'h0f;
+  end
 
   initial begin
     trace = $fopen("trace.txt", "w");
