@@ -117,8 +117,11 @@ One bench at one corner, for example:
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models, Verilator, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout,
-Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, GNU patch, Python 3 with NumPy, Matplotlib and
+pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
+`.ci/run` checks the tools of the machine image first, installs Icarus, patch and the Python virtual environment
+module from Debian's packages where they are missing, puts NumPy, Matplotlib and pytest into a virtual environment
+in `build/venv`, and runs `make test` with that environment first on `PATH`.
 `signoff` judges every row of the specification over the corners and prints a verdict on its last line. Only the
 verdict `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
