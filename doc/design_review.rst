@@ -260,3 +260,124 @@ the plan, which stands on the pending list (``controller_review``).
        to that code ends unwritten.
      - controller case ``descent_floor``; ``ripple`` at tt on the schematic; the model's ripple sequence with the
        unit current and detector trips perturbed
+
+Review of the second to fourth landings
+---------------------------------------
+
+The landings that built the loop model, the drawn pass array, the flow and the datasheet were read as a design
+review: the six step waveforms of a clean-clone run, the netlists, the benches and measurement scripts, and two
+prototype controllers on the loop model, with the real pass units and with units scaled to a fixed 0.20 mA. The
+revised plan was then read by one reviewer who had no part in it. Findings 23 and 27 to 30 and 32 changed the analog
+blocks and the benches, and are built. The controller findings (24 to 26, 31 and 33 to 38) go with the controller's
+redesign on the model's battery, and their covers stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A pass unit carried 0.23 to 0.29 mA at VIN 1.62 V and 0.67 to 0.81 mA at 1.98 V, so the loop's gain moved
+       3.5 times. At tt and VIN 1.98 V the measured step fired no dump and VOUT swung between 0.4 and 1.8 V.
+     - high
+     - The drivers pull a unit's gate to a low rail that a replica loop sets, so a unit carries about 0.18 mA at every
+       corner and VIN.
+     - ``unit`` and ``rail`` block runs at the six corner and VIN pairs (Results, Pass units); ``function`` and
+       ``function_typical`` rows; the pass array's ``unit_current`` row
+   * - 24
+     - At ff_hot and VIN 1.98 V, OVS stayed high for 135 ns with 2.2 mA of main code on a 0.5 mA load and VOUT rose to
+       1.85 V, because no rule applied to a held OVS outside a window.
+     - high
+     - A held OVS outside a window takes an eighth of the main code a clock.
+     - pending (``controller_redesign``)
+   * - 25
+     - Cutting every main unit on the raw OVS at 3.5 mA let VOUT fall 86 to 115 mV through the OVS release and driver
+       delay, and most later strobes read a false full-load step.
+     - high
+     - The combinational drain cuts only part of the code, and a strobe soon after a drain is cleared without a dump.
+     - pending (``controller_redesign``)
+   * - 26
+     - The cosimulation and the model gave the controller 3.0 ns where the routed controller takes 6.9 ns on the event
+       path and 13.8 ns to the clocked enables at the slow corner.
+     - high
+     - Each path's set_max_delay equals its bridge delay, the enables come straight from flops, the reward has a
+       register stage, and a test compares the SDC, the harness and the model.
+     - ``flow_setup_slack`` (missed, pending); pending (``honest_delays``)
+   * - 27
+     - The threshold bench ramped VOUT only 8 to 42 mV below VREF and took the first UDS rise anywhere, so a detector
+       with its inputs swapped still read in the window.
+     - high
+     - VOUT is held at VREF, then ramped 60 mV below and 60 mV above; a sample counts only when UDS is low at VREF and
+       rises once, inside the falling ramp, 0 to 50 mV below VREF.
+     - ``uds_threshold`` row; fault ``detector_uds_swapped``; ``tests/test_measure.py`` (threshold cases)
+   * - 28
+     - The flash latches tripped 12 to 19 mV sigma about taps 6 mV apart, and their tail floated between strobes, so a
+       strobe after a long idle tripped up to 31 mV from one 20 ns after the last.
+     - high
+     - Double-tail latches with a dynamic integrating preamplifier of at least 10 um2 a side, every internal node
+       reset between strobes.
+     - ``make taps`` (after an idle and 20 ns after a strobe, 20 samples a corner); ``taps`` bench; the step's
+       ``tap_distance_mv``
+   * - 29
+     - The detector answered 1.77 ns past its trip at tt and 2.3 ns at ss_cold, so the ss_cold droop budget added up to
+       151 mV.
+     - medium
+     - The first stage's swing is clamped near the second stage's switching level.
+     - ``detector`` block runs at three corners and both VIN ends; ``droop`` row
+   * - 30
+     - A fine unit gave 0.105 to 0.126 of a coarse unit, and the model took exactly an eighth.
+     - medium
+     - Coarse and dump units are eight fingers of the fine device, and the model takes the measured fine current.
+     - ``unit`` block runs (``fine_ma``); ``tests/test_model.py`` (a fine finger at a fifth of a unit)
+   * - 31
+     - The iq row sees only the analog blocks, and the flow's figure for the controller came from an assumed activity.
+     - medium
+     - The flow prints the controller's current with the logic bench's idle activity; the datasheet gives both and
+       their sum.
+     - pending (``power_goal``)
+   * - 32
+     - CI called pip on the system Python, which Debian refuses, had no patch, and found openroad missing only 45
+       minutes in; the run was about 220 CPU minutes.
+     - high
+     - A virtual environment, patch from Debian's packages, the tools checked first, and a 150 CPU-minute budget.
+     - ``.ci/run`` with an empty HOME on a clean clone; CPU budget pending (``cpu_budget``)
+   * - 33
+     - The step bench's settling reference overlapped the settling it measured, and its droop reference included the
+       light-load ripple.
+     - medium
+     - 0.6 us after the step, settling to the mean from 150 ns on, VOUT at the step printed, a light-load ripple goal.
+     - pending (``step_bench``)
+   * - 34
+     - The 500-event learning records ended with every entry near the largest step, because an oversized entry's
+       overshoot was taken for a release.
+     - high
+     - Writes only at the first reversal at half a unit or finer, never from a window that a second strobe ended, and
+       per-corner preloads from the records.
+     - pending (``model``, ``controller_redesign``)
+   * - 35
+     - With a descent voiding a window's write, the untrained climb's overshoot past OVS voided every first write, so an
+       empty table never learned.
+     - high
+     - Inside a window an OVS is a search input.
+     - pending (``controller_redesign``)
+   * - 36
+     - Keeping a quarter of a 3.5 mA dump after the hand-over, and re-arming while ready was still high, pushed VOUT past
+       OVS; one descent then left VOUT low for microseconds.
+     - high
+     - Keep at most E/16; release qclr only once ready is seen low; no descent inside a window.
+     - pending (``controller_redesign``)
+   * - 37
+     - A UDS held with no strobe (load on from power-up, or a step during a descent) got only the eighth-LSB integral
+       and took microseconds to reach the load.
+     - high
+     - A UDS held two synchronised clocks in idle with no strobe opens a state-0 window.
+     - pending (``controller_redesign``)
+   * - 38
+     - About 54 flops clocked every cycle draw about 70 uA, against the 45 uA left by the analog budget.
+     - medium
+     - The unit enables and the table are clock-gated and change only when their value changes.
+     - pending (``power_goal``)

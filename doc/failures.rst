@@ -21,6 +21,76 @@ reaches 0.56 to 0.65 V (DC sweep of the three devices at ss_cold, tt and ff_hot)
 The bias starts at 8.88 us at ss_cold (``signoff sim signoff/gotsag.toml startup --corner ss_cold``), with the
 same final current within 0.2 %.
 
+Fixed-current pass units
+------------------------
+
+Driver too slow into the low rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the drivers pulled the pass gates to the replica's rail instead of VSS, a 0.84 um standard NMOS turned a unit on
+in 0.43 ns at tt and 0.70 ns at ff_hot, VIN 1.98 V, because its source sits up to 1.06 V above its body and its gate
+drive is only VIN less the rail. A 2.52 um standard NMOS still took 0.40 ns. The pull-down is now a 1.68 um lvt NMOS,
+which turns a unit on in 0.18 to 0.26 ns at the six corner and VIN pairs (``signoff sim signoff/gotsag.toml unit
+--corner C --at vdd=V``, schematic).
+
+Rail bump from the dump gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With about 4 pF of decoupling the rail rose 122 mV when the 32 dump gates switched at once, which would have cut the
+dump's current just when it is needed. The rail now has about 33 pF of PMOS capacitance to VIN, and the bump is 12 to
+15 mV at every corner and VIN (``rail`` bench, schematic).
+
+Slow replica loop at low VIN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold and VIN 1.62 V the replica finger works in triode with 0.22 V across it, its transconductance is low, and
+the loop crossed over at 97 kHz, so the rail took over 600 ns to recover from the dump's bump. The amplifier's output
+stage now runs at four times its pair's current; the loop crosses over at 386 kHz with 90 degrees of phase margin and
+recovers in 285 ns there (``rail`` bench at ss_cold, VIN 1.62 V).
+
+Slow decks with the replica loop and the fingered array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bias block and its replica loop in a deck, many points of a DC sweep need gmin stepping. The rail bench's
+DC loop break (1 GH and 1 F) also rang in the transient and stalled it at VIN 1.62 V, so the bench makes both small
+with ``alter`` before its transient. The pass array's sweep of VOUT now runs in 50 mV steps, and the detector bench
+sweeps coarsely and then finely around each trip. A whole-circuit deck now takes about 50 s more to expand its
+netlist (512 pass fingers in the extracted array), which the benches' time-outs allow for.
+
+Detector
+--------
+
+First-stage clamp that did not clamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's first-stage clamp (a follower one NMOS VGS below the mirror node driving an lvt PMOS) was meant to
+hold the first stage's output near the second stage's switching level. The lvt PMOS needs about 0.95 V of gate drive
+with its body at VIN, so the first node still idled 0.23 V above the mirror at tt and 0.32 V at ss_cold, and in its
+subthreshold tail the clamp halved the first stage's gain (15 to 8). Tightening it lowered the idle level from 1.27
+to 1.19 V with no change in delay (1.39 to 1.41 ns). The delay came from each stage lagging the ramp through its node
+capacitance, about 0.3 ns in the first stage and 0.3 to 0.6 ns in the second. The clamp was removed, and the pair
+(8u/0.35u), the lvt mirror (2u/0.35u), the second stage (0.75u/0.35u against a 0.42u/0.35u pull-down) and the first
+inverter (lvt) were resized. A regular PMOS mirror could not trip at ss_cold, 1.62 V, because the pair left
+saturation, and a cascode on the pair gated by its own input left the pair in triode with 11 to 12 mV of trip sigma.
+
+Detector delay at tt (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator answers 1.01 to 1.07 ns past its trip at tt against the plan's 1.0 ns, and 1.23 to 1.33 ns at
+ss_cold against 1.5 ns (``signoff sim signoff/gotsag.toml detector --corner C --at vdd=V``, schematic). Attempts, each
+at tt:
+
+- the old clamp resized (follower 0.42u/2u at three times the current, the clamp device 0.42u or 2u by 0.35u):
+  1.39 to 1.45 ns;
+- a short lvt mirror with a matched second stage: 1.27 ns, then with a 8u/0.5u pair: 1.17 ns;
+- a 0.42u/0.3u second-stage pull-down: 0.90 ns, but its offset drifted from -3.6 mV (ss_cold) to +6.5 mV (ff_hot);
+- a 5.1u/0.3u pair: 0.98 ns with 8.6 mV of trip sigma at ss_cold, against 6.1 mV for the 8u/0.35u pair kept;
+- a fifth tail unit (50 uA): 0.988 ns at VIN 1.62 V with the offset at -2.67 mV, for 10 uA more in each
+  comparator, which the controller's share of the 200 uA would not then leave.
+
+The 0.07 ns left costs about 1 mV of droop at 15 mV/ns, so the kept design trades it for the current budget, and
+``detector_delay`` stays on the pending list with its figure.
+
 Loop model and the four-mode controller
 ---------------------------------------
 
