@@ -17,7 +17,7 @@ vsense sensesource 0 dc 1.40 pwl(0 1.40 20n 1.40 26n 1.31 40n 1.31 46n 1.40 60n 
 rsense sensesource vout 10
 cvout vout vss 30f
 
-xbias vin vss nbias pbias vovs gotsag_bias
+xbias vin vss vref nbias pbias vovs rail gotsag_bias
 xdetector vin vss vout vuds vovs nbias uds ovs gotsag_detector
 xquantizer vin vss vref vout vovs vuds nbias pbias uds clk qclr q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
 

@@ -1,16 +1,21 @@
 gotsag output noise of the pass array at a fixed 2 mA code, an estimate from .noise
 
+.include ../spice/gotsag_bias.spice
 .include ../spice/gotsag_pass_array.spice
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vin 1 noisy=0
 vss vss 0 0
+vrefsource refsource 0 1.40
+rref refsource vref 100 noisy=0
 
-* four coarse units on, about 2 mA at VOUT 1.40 V at tt, VIN 1.80 V; every other enable low
+xbias vin vss vref nbias pbias vovs rail gotsag_bias
+
+* eleven coarse units on, about 2 mA at VOUT 1.40 V at every corner; every other enable low
 venable on 0 {vdd}
-xarray vin vss vout
+xarray vin vss vout rail
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ on on on on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ on on on on on on on on on on on 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + gotsag_pass_array
 

@@ -16,7 +16,7 @@ rsense vref vout 10
 
 * bias current taken from its own supply pin
 vbias vin vinbias 0
-xbias vinbias vss nbias pbias vovs gotsag_bias
+xbias vinbias vss vref nbias pbias vovs rail gotsag_bias
 xdetector vin vss vout vuds vovs nbias uds ovs gotsag_detector
 xquantizer vin vss vref vout vovs vuds nbias pbias uds clk qclr q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
 

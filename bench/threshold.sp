@@ -17,7 +17,7 @@ vsense sensesource 0 pwl(0 1.40 10n 1.40 15n 1.392 105n 1.358 110n 1.408 200n 1.
 rsense sensesource vout 10
 cvout vout vss 1p
 
-xbias vin vss nbias pbias vovs gotsag_bias
+xbias vin vss vref nbias pbias vovs rail gotsag_bias
 xdetector vin vss vout vuds vovs nbias uds ovs gotsag_detector
 xquantizer vin vss vref vout vovs vuds nbias pbias uds clk qclr q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
 xloaduds uds vss vss vin vin udsload sky130_fd_sc_hd__buf_1

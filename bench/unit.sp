@@ -1,11 +1,17 @@
 gotsag coarse and fine pass unit currents against vout, and the driver delay
 
+.include ../spice/gotsag_bias.spice
 .include ../spice/gotsag_pass_unit.spice
 .include ../spice/gotsag_pass_fine.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1
 vss vss 0 0
+vrefsource refsource 0 1.40
+rref refsource vref 100
+
+* low rail from the replica loop
+xbias vin vss vref nbias pbias vovs rail gotsag_bias
 
 * enable, held high in the dc sweep and rising at 1 ns in the transient
 venable enablesource 0 dc {vdd} pulse(0 {vdd} 1n 200p 200p 10n 20n)
@@ -20,14 +26,15 @@ vsweep vout 0 1.40
 vmunit unitout vout 0
 vmfine fineout vout 0
 
-xunit vin vss unitout enunit gotsag_pass_unit
-xfine vin vss fineout enfine gotsag_pass_fine
+xunit vin vss unitout rail enunit gotsag_pass_unit
+xfine vin vss fineout rail enfine gotsag_pass_fine
 
 .dc vsweep 0 {vdd+1m} 10m
 .tran 2p 6n
 
 .control
 set num_threads=1
+save all @r.xbias.xreplica.xr.rbody[i]
 run
 
 setplot dc1
@@ -39,6 +46,11 @@ set wr_vecnames
 wrdata unit.txt vout iunit ifine
 meas dc unit_ma find iunit at=1.40
 meas dc fine_ma find ifine at=1.40
+let ratio = ifine / iunit
+meas dc fine_ratio find ratio at=1.40
+meas dc rail_v find v(rail) at=1.40
+let reference = 1e6 * @r.xbias.xreplica.xr.rbody[i]
+meas dc iref_ua find reference at=1.40
 
 setplot tran1
 let iunit = i(vmunit)

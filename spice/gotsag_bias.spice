@@ -1,4 +1,7 @@
-.subckt gotsag_bias vin vss nbias pbias iovs
+.include gotsag_rail_amp.spice
+.include gotsag_replica.spice
+
+.subckt gotsag_bias vin vss vref nbias pbias iovs rail
 
 * beta multiplier
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/2u: the nbias unit, 10 uA
@@ -28,5 +31,8 @@ XMS1A kick nbias pull vin sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.5
 XMS1B pull nbias vin vin sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/5u: second half of the pull-up
 XMS2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/4u: outpulls xms1 only near the running nbias (0.84 to 0.90 V), not at the 0.5 V that the ramp of VIN leaves
 XMS3 pbias kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.5u: injects current while kick is high, off with kick at 0
+
+* low rail of the pass drivers
+XREPLICA vin vss vref nbias rail sense sense gotsag_replica
 
 .ends gotsag_bias

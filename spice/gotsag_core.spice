@@ -10,11 +10,11 @@
 + f0 f1 f2 f3 f4 f5 f6 f7
 
 * blocks
-xbias vin vss nbias pbias vovs gotsag_bias
+xbias vin vss vref nbias pbias vovs rail gotsag_bias
 xdetector vin vss voutsense vuds vovs nbias uds ovs gotsag_detector
 xquantizer vin vss vref voutsense vovs vuds nbias pbias uds clk qclr
 + q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
-xpass vin vss vout
+xpass vin vss vout rail
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24
 + d25 d26 d27 d28 d29 d30 d31 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17
 + c18 c19 c20 c21 c22 c23 f0 f1 f2 f3 f4 f5 f6 f7 gotsag_pass_array
@@ -34,6 +34,7 @@ cw_vuds vuds vss 15f $ estimated wire load
 cw_vovs vovs vss 15f $ estimated wire load
 cw_nbias nbias vss 20f $ estimated wire load
 cw_pbias pbias vss 10f $ estimated wire load
+cw_rail rail vss 60f $ estimated wire load, the rail strap across the pass array
 cw_sense voutsense vss 30f $ estimated wire load
 cw_uds uds vss 10f $ estimated wire load
 cw_ovs ovs vss 10f $ estimated wire load
