@@ -3,9 +3,11 @@ if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
 file mkdir $out
 
 # tiles and grid
-set tile_w 4.2
-set tile_h 9.05
+set tile_w 7.6
+set tile_h 8.0
 set edge_w 2.4
+set lift 1.24
+set pass_y 6.2
 set columns 8
 set rows 8
 set width [expr {2 * $edge_w + $columns * $tile_w}]
@@ -87,113 +89,126 @@ proc frame {x0 y0 w tap1 tap2 stack1 stack2} {
 # The generators draw nwell well beyond each pfet, far enough to reach the
 # nfets, so the well is cut back to one band over the upper part of the tile.
 proc well {x0 y0 w} {
-    global tile_h
-    at $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + 2.2}]
+    global tile_h lift
+    set edge [expr {$y0 + 2.2 + $lift}]
+    at $x0 $y0 [expr {$x0 + $w}] $edge
     erase nwell
-    fill nwell $x0 [expr {$y0 + 2.2}] [expr {$x0 + $w}] [expr {$y0 + $tile_h}]
+    fill nwell $x0 $edge [expr {$x0 + $w}] [expr {$y0 + $tile_h}]
 }
 
-# 5.2u pass device with vout on the left, taken down, and vin on the right, taken up.
-# It stays one finger as in the schematic, because two 2.6u fingers gave 4 to 7%
-# less current in the kit's models.
-proc pass_wide {x y0 dummy} {
-    global tile_h
-    set y [expr {$y0 + 5.0}]
+# Pass device of 1u fingers, sources (even columns) up to the vin rail and drains
+# (odd columns) down to a vout bar with its stack to metal4. The gate pads
+# alternate between the bottom and the top, so a bar of local interconnect joins
+# each row of pads and a post on the left joins both bars.
+proc pass_fingers {x y0 fingers dummy} {
+    global tile_h pass_y
+    set y [expr {$y0 + $pass_y}]
     set rail [expr {$y0 + $tile_h - 0.65}]
-    mos pfet_01v8 $x $y {w 5.2 l 0.15 nf 1 topc 1 botc 1}
+    if {$fingers == 1} {
+        mos pfet_01v8 $x [expr {$y + 0.18}] {w 1 l 0.15 nf 1 topc 1 botc 0}
+        set first [expr {$x - 0.22}]
+        set top_end [expr {$x + 0.165}]
+        set bottom_end [expr {$x - 2.195}]
+    } else {
+        mos pfet_01v8 $x $y [list w 1 l 0.15 nf $fingers topc 1 botc 0]
+        set first [expr {$x - 0.24 * $fingers}]
+        set top_end [expr {$x + 0.24 * $fingers - 0.075}]
+        set bottom_end [expr {$x + 0.24 * $fingers - 0.555}]
+    }
+
+    set post [expr {$dummy ? $first - 0.455 : $x - 2.375}]
+    fill li $post [expr {$y - 0.905}] $bottom_end [expr {$y - 0.735}]
+    fill li $post [expr {$y + 0.735}] $top_end [expr {$y + 0.905}]
+    fill li $post [expr {$y - 0.905}] [expr {$post + 0.18}] [expr {$y + 0.905}]
+
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$first + 0.48 * $k}]
+        if {$k % 2 == 0 || $dummy} {
+            fill m1 [expr {$xs - 0.115}] [expr {$y + 0.3}] [expr {$xs + 0.115}] $rail
+        } else {
+            fill m1 [expr {$xs - 0.115}] [expr {$y - 1.55}] [expr {$xs + 0.115}] [expr {$y - 0.3}]
+        }
+    }
 
     # a dummy has gate, source and drain on vin, so LVS drops it
     if {$dummy} {
-        foreach strip {-0.22 0.22} {
-            set xs [expr {$x + $strip}]
-            fill m1 [expr {$xs - 0.13}] [expr {$y - 2.6}] [expr {$xs + 0.13}] $rail
-        }
-        fill li [expr {$x - 0.305}] [expr {$y + 2.6}] [expr {$x - 0.135}] [expr {$y + 3.005}]
+        fill li [expr {$first - 0.085}] [expr {$y + 0.3}] [expr {$first + 0.085}] [expr {$y + 0.905}]
         return
     }
 
-    foreach strip {-0.22 0.22} {
-        set xs [expr {$x + $strip}]
-        if {$strip < 0} {
-            set y1 [expr {$y0 + 1.75}]
-            set y2 [expr {$y + 2.6}]
-        } else {
-            set y1 [expr {$y - 2.6}]
-            set y2 $rail
-        }
-        fill m1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
-        fill m2 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
-        fill via1 [expr {$xs - 0.13}] [expr {$y - 2.55}] [expr {$xs + 0.13}] [expr {$y + 2.55}]
+    if {$fingers == 1} {
+        set bar1 [expr {$x + 0.105}]
+        set bar2 [expr {$x + 1.2}]
+    } else {
+        set bar1 [expr {$first + 0.365}]
+        set bar2 [expr {$first + 0.48 * ($fingers - 1) + 0.115}]
     }
+    fill m1 $bar1 [expr {$y - 1.55}] $bar2 [expr {$y - 1.1}]
+    set mid [expr {($bar1 + $bar2) / 2.0}]
+    stack [expr {$mid - 0.55}] [expr {$y - 1.55}] [expr {$mid + 0.55}] [expr {$y - 1.1}]
 }
 
-# 0.65u fine pass device, same sides
-proc pass_narrow {x y0} {
-    global tile_h
-    set y [expr {$y0 + 2.725}]
-    mos pfet_01v8 $x $y {w 0.65 l 0.15 nf 1 topc 1 botc 1}
-    fill m1 [expr {$x - 0.335}] [expr {$y0 + 1.75}] [expr {$x - 0.105}] [expr {$y + 0.325}]
-    fill m1 [expr {$x + 0.105}] [expr {$y - 0.325}] [expr {$x + 0.335}] [expr {$y0 + $tile_h - 0.65}]
-}
-
-# inverter with its enable pad on the left, a stub across the track channel
-# and its output taken up on metal1 to the pass gate
+# inverter with its enable pad on the left, a stub across the track channel,
+# its output taken up on metal1 to the pass gate, and the nfet source taken
+# down to the rail strap on metal3
 proc driver {x y0 nwidth pwidth gate} {
-    global tile_h
-    set nmos_y [expr {$y0 + 1.84 - $nwidth / 2.0}]
-    set pmos_y [expr {$y0 + 2.4 + $pwidth / 2.0}]
-    mos nfet_01v8 $x $nmos_y [list w $nwidth l 0.15 nf 1 topc 0 botc 0]
+    global tile_h lift
+    set base [expr {$y0 + $lift}]
+    set nmos_y [expr {$base + 1.84 - $nwidth / 2.0}]
+    set pmos_y [expr {$base + 2.4 + $pwidth / 2.0}]
+    mos nfet_01v8_lvt $x $nmos_y [list w $nwidth l 0.15 nf 1 topc 0 botc 0]
     mos pfet_01v8 $x $pmos_y [list w $pwidth l 0.15 nf 1 topc 0 botc 0]
 
-    fill poly [expr {$x - 0.075}] [expr {$y0 + 1.84}] [expr {$x + 0.075}] [expr {$y0 + 2.4}]
-    fill poly [expr {$x - 0.7}] [expr {$y0 + 2.025}] $x [expr {$y0 + 2.175}]
-    fill poly [expr {$x - 0.865}] [expr {$y0 + 1.935}] [expr {$x - 0.535}] [expr {$y0 + 2.265}]
-    fill li [expr {$x - 0.865}] [expr {$y0 + 2.015}] [expr {$x - 0.535}] [expr {$y0 + 2.185}]
-    fill pc [expr {$x - 0.785}] [expr {$y0 + 2.015}] [expr {$x - 0.615}] [expr {$y0 + 2.185}]
-    at [expr {$x - 0.785}] [expr {$y0 + 2.015}] [expr {$x - 0.615}] [expr {$y0 + 2.185}]
+    fill poly [expr {$x - 0.075}] [expr {$base + 1.84}] [expr {$x + 0.075}] [expr {$base + 2.4}]
+    fill poly [expr {$x - 0.7}] [expr {$base + 2.025}] $x [expr {$base + 2.175}]
+    fill poly [expr {$x - 0.865}] [expr {$base + 1.935}] [expr {$x - 0.535}] [expr {$base + 2.265}]
+    fill li [expr {$x - 0.865}] [expr {$base + 2.015}] [expr {$x - 0.535}] [expr {$base + 2.185}]
+    fill pc [expr {$x - 0.785}] [expr {$base + 2.015}] [expr {$x - 0.615}] [expr {$base + 2.185}]
+    at [expr {$x - 0.785}] [expr {$base + 2.015}] [expr {$x - 0.615}] [expr {$base + 2.185}]
     sky130::mcon_draw
-    fill m1 [expr {$x - 2.15}] [expr {$y0 + 1.97}] [expr {$x - 0.555}] [expr {$y0 + 2.23}]
+    fill m1 [expr {$x - 2.15}] [expr {$base + 1.97}] [expr {$x - 0.555}] [expr {$base + 2.23}]
 
-    fill m1 [expr {$x - 0.335}] [expr {$y0 + 0.5}] [expr {$x - 0.105}] [expr {$y0 + 1.84}]
-    fill m1 [expr {$x - 0.335}] [expr {$y0 + 2.4}] [expr {$x - 0.105}] [expr {$y0 + $tile_h - 0.65}]
+    fill m1 [expr {$x - 0.335}] [expr {$y0 + 0.78}] [expr {$x - 0.105}] [expr {$base + 1.84}]
+    at [expr {$x - 0.5}] [expr {$y0 + 0.78}] [expr {$x - 0.05}] [expr {$y0 + 1.23}]
+    sky130::via1_draw
+    sky130::via2_draw
+    fill m1 [expr {$x - 0.335}] [expr {$base + 2.4}] [expr {$x - 0.105}] [expr {$y0 + $tile_h - 0.65}]
 
     set gate1 [expr {$gate - 0.085}]
     set gate2 [expr {$gate + 0.085}]
-    fill m1 [expr {$x + 0.105}] [expr {$y0 + 1.84 - $nwidth}] [expr {$x + 0.335}] [expr {$gate + 0.145}]
+    fill m1 [expr {$x + 0.105}] [expr {$base + 1.84 - $nwidth}] [expr {$x + 0.335}] [expr {$gate + 0.145}]
     fill li [expr {$x + 0.135}] $gate1 [expr {$x + 0.305}] $gate2
     fill mcon [expr {$x + 0.135}] $gate1 [expr {$x + 0.305}] $gate2
 }
 
 proc tile_unit {x0 y0 fine} {
-    global tile_w
+    global tile_w pass_y
     frame $x0 $y0 $tile_w 0.3 1.7 2.85 3.95
-    set pass_x [expr {$x0 + 3.4}]
+    set pass_x [expr {$x0 + 5.1}]
     set driver_x [expr {$x0 + 2.3}]
+    set gate [expr {$y0 + $pass_y - 0.82}]
     if {$fine} {
-        pass_narrow $pass_x $y0
-        set gate [expr {$y0 + 3.37}]
+        pass_fingers $pass_x $y0 1 0
         driver $driver_x $y0 0.42 0.42 $gate
     } else {
-        pass_wide $pass_x $y0 0
-        set gate [expr {$y0 + 7.92}]
-        driver $driver_x $y0 0.84 1.26 $gate
+        pass_fingers $pass_x $y0 8 0
+        driver $driver_x $y0 1.68 1.26 $gate
     }
-    fill li [expr {$driver_x + 0.135}] [expr {$gate - 0.085}] [expr {$pass_x - 0.1}] [expr {$gate + 0.085}]
-    stack [expr {$x0 + 2.85}] [expr {$y0 + 1.0}] [expr {$x0 + 3.95}] [expr {$y0 + 1.8}]
+    fill li [expr {$driver_x + 0.135}] [expr {$gate - 0.085}] [expr {$pass_x - 2.195}] [expr {$gate + 0.085}]
     well $x0 $y0 $tile_w
 }
 
 proc tile_dummy {x0 y0} {
     global tile_w
     frame $x0 $y0 $tile_w 0.3 1.7 2.85 3.95
-    pass_wide [expr {$x0 + 3.4}] $y0 1
+    pass_fingers [expr {$x0 + 5.1}] $y0 8 1
     well $x0 $y0 $tile_w
 }
 
 proc tile_edge {x0 y0} {
     global edge_w
     frame $x0 $y0 $edge_w 0.6 1.8 0.75 1.65
-    pass_wide [expr {$x0 + 1.2}] $y0 1
+    pass_fingers [expr {$x0 + 1.2}] $y0 2 1
     well $x0 $y0 $edge_w
 }
 
@@ -258,7 +273,7 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         set track [expr {$r < $rows / 2 ? $r : $rows - 1 - $r}]
         set x [expr {$edge_w + $c * $tile_w + 0.3 + 0.4 * $track}]
-        set stub [expr {($r + 1) * $tile_h + 1.97}]
+        set stub [expr {($r + 1) * $tile_h + $lift + 1.97}]
         at [expr {$x - 0.13}] $stub [expr {$x + 0.13}] [expr {$stub + 0.26}]
         sky130::via1_draw
         if {$r < $rows / 2} {
@@ -271,13 +286,21 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
+# rail straps on metal3 under the driver rows, joined by a spine in the left edge column
+set spine 2.0
+fill m3 $spine 0 [expr {$spine + 0.35}] [expr {$rows * $tile_h + 1.23}]
+for {set row 1} {$row <= $rows} {incr row} {
+    set y0 [expr {$row * $tile_h}]
+    fill m3 $spine [expr {$y0 + 0.78}] [expr {$width - $edge_w}] [expr {$y0 + 1.23}]
+}
+
 # vout and vin straps on metal4, a pair to a row
 for {set row 0} {$row < $rows + 2} {incr row} {
     set y0 [expr {$row * $tile_h}]
     if {$row > 0 && $row <= $rows} {
-        lappend straps(vout) [list [expr {$y0 + 0.3}] [expr {$y0 + $tile_h / 2 - 0.2}]]
+        lappend straps(vout) [list [expr {$y0 + 0.3}] [expr {$y0 + $pass_y - 0.8}]]
     }
-    lappend straps(vin) [list [expr {$y0 + $tile_h / 2 + 0.2}] [expr {$y0 + $tile_h - 0.15}]]
+    lappend straps(vin) [list [expr {$y0 + $pass_y - 0.4}] [expr {$y0 + $tile_h - 0.15}]]
 }
 foreach net {vin vout} {
     foreach span $straps($net) {
@@ -306,6 +329,7 @@ set port_index 0
 port_label vin metal5 {*}$stripe(vin)
 port_label vss metal2 0.1 0 0.5 0.4
 port_label vout metal5 {*}$stripe(vout)
+port_label rail metal3 $spine 0 [expr {$spine + 0.35}] 0.4
 foreach kind {D C F} {
     for {set i 0} {$i < $count($kind)} {incr i} {
         foreach key [array names name] {
