@@ -22,7 +22,7 @@ xarray vin vss vout rail
 + off off off off off off off off
 + gotsag_pass_array
 
-.dc vhold 0 {vdd+1m} 10m
+.dc vhold 0 {vdd+1m} 50m
 
 .control
 set num_threads=1
