@@ -81,6 +81,9 @@ meas ac phase_at_unity find phase_deg when gain_db=0 fall=1
 let phase_margin_deg = 180 + phase_at_unity
 echo "phase_margin_deg = $&phase_margin_deg"
 
+* the break's 1 GH and 1 F ring for ever in a transient and stall it, so they are made small first
+alter lbreak = 1n
+alter cbreak = 1f
 tran 0.2n 1.3u
 let rail_mv = 1e3 * (v(rail) - v(rail)[0])
 meas tran bump_mv max rail_mv from=100n to=700n
