@@ -252,15 +252,38 @@ def iq_figures(waves, judged=1e-6):
     return {"iq_ua": 1e6 * (supply + abs(reference)), "ivin_ua": 1e6 * supply, "ivref_ua": 1e6 * reference}
 
 
+HELD = 0.002
+HOLD_TIME = 10e-9
+SWEPT = 0.055
+UDS_WINDOW_MV = (0.0, 50.0)
+
+
 def threshold_figures(waves, supply):
-    """UDS trips on the falling part of the VOUT ramp, OVS on the rising part."""
+    """UDS is in its window only when it is low while VOUT is held at VREF and rises exactly once in the whole run,
+    on the falling ramp, between 0 and 50 mV below VREF. Its threshold is read at its first rise (nan without one).
+    OVS must rise exactly once, on the rising ramp."""
     time, vout, vref = waves["time"], waves["vout"], waves["vref"]
-    uds_at, ovs_at = edges(time, waves["uds"], supply / 2), edges(time, waves["ovs"], supply / 2)
-    if len(uds_at) != 1 or len(ovs_at) != 1:
-        raise MeasureError(f"UDS rose {len(uds_at)} times and OVS {len(ovs_at)} times; each must rise once")
-    uds = 1e3 * float(np.interp(uds_at[0], time, vref - vout))
-    ovs = 1e3 * float(np.interp(ovs_at[0], time, vout - vref))
-    return {"uds_threshold_mv": uds, "uds_in_window": int(abs(uds - 25.0) <= 25.0), "ovs_threshold_mv": ovs}
+    error = vout - vref
+    moved = np.nonzero(np.abs(error) > HELD)[0]
+    if not moved.size or time[moved[0]] - time[0] < HOLD_TIME:
+        raise MeasureError("VOUT is not held at VREF before the ramps")
+    start = moved[0]
+    lowest = start + int(np.argmin(error[start:]))
+    if error[start] > 0 or error[lowest] > -SWEPT or error[lowest:].max() < SWEPT:
+        raise MeasureError(f"VOUT must fall at least {1e3 * SWEPT:g} mV below VREF and then rise as far above it")
+
+    level = supply / 2
+    uds_at = edges(time, waves["uds"], level)
+    uds = 1e3 * float(np.interp(uds_at[0], time, -error)) if len(uds_at) else math.nan
+    held_low = bool(np.all(waves["uds"][:start] < level))
+    on_the_fall = len(uds_at) == 1 and time[start - 1] <= uds_at[0] <= time[lowest]
+    in_window = held_low and on_the_fall and UDS_WINDOW_MV[0] <= uds <= UDS_WINDOW_MV[1]
+
+    ovs_at = edges(time, waves["ovs"], level)
+    if len(ovs_at) != 1 or ovs_at[0] < time[lowest]:
+        raise MeasureError(f"OVS rose {len(ovs_at)} times; it must rise once, on the rising ramp")
+    ovs = 1e3 * float(np.interp(ovs_at[0], time, error))
+    return {"uds_threshold_mv": uds, "uds_in_window": int(in_window), "ovs_threshold_mv": ovs}
 
 
 def startup_figures(waves):

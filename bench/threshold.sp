@@ -12,8 +12,8 @@ rref refsource vref 100
 vclock clk 0 0
 vclear qclr 0 0
 
-* vout held at VREF, then ramped slowly through each window, 8 to 42 mV from VREF
-vsense sensesource 0 pwl(0 1.40 10n 1.40 15n 1.392 105n 1.358 110n 1.408 200n 1.442)
+* vout held at VREF, down to 60 mV below it at 0.5 mV/ns, then up to 60 mV above it, slowly past +5 mV
+vsense sensesource 0 pwl(0 1.40 10n 1.40 130n 1.34 162.5n 1.405 272.5n 1.46)
 rsense sensesource vout 10
 cvout vout vss 1p
 
@@ -27,7 +27,7 @@ cwovs ovs vss 10f
 cwvuds vuds vss 15f
 cwvovs vovs vss 15f
 
-.tran 1n 200n
+.tran 1n 280n
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 200
 WINDOW_MV = (13.0, 37.0)
 FIGURES = {"UDS": "uds_threshold_mv", "OVS": "ovs_threshold_mv"}
+SHAPE = "uds_in_window"
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -36,11 +37,16 @@ def read_figures(path, wanted):
 
 
 def read_sample(path):
-    """Trip points of one sample from the post.log that the threshold bench leaves, or an error text."""
-    values, problem = read_figures(path, list(FIGURES.values()))
+    """Trip points of one sample from the post.log that the threshold bench leaves, with the bench's verdict on the
+    UDS waveform under SHAPE, or an error text."""
+    values, problem = read_figures(path, list(FIGURES.values()) + [SHAPE])
     if problem:
         return None, problem
-    return {name: values[figure] for name, figure in FIGURES.items()}, None
+    if values[SHAPE] not in (0, 1):
+        return None, f"{path}: {SHAPE} is {values[SHAPE]:g}, not 0 or 1"
+    found = {name: values[figure] for name, figure in FIGURES.items()}
+    found[SHAPE] = int(values[SHAPE])
+    return found, None
 
 
 def statistics(values):
@@ -52,16 +58,17 @@ def statistics(values):
 
 
 def collect(folder, corner, samples):
-    """Per-sample trip points of one corner, and the list of samples that could not be read."""
+    """Per-sample trip points of one corner and the bench's UDS verdicts, and the list of samples that could not be
+    read."""
     runs = folder / "spec" / "threshold"
-    trips = {name: [] for name in FIGURES}
+    trips = {name: [] for name in list(FIGURES) + [SHAPE]}
     problems = []
     for sample in range(1, samples + 1):
         found, problem = read_sample(runs / f"{corner}_sample_{sample}" / "post.log")
         if problem:
             problems.append(problem)
             continue
-        for name in FIGURES:
+        for name in trips:
             trips[name].append(found[name])
     return trips, problems
 
@@ -91,13 +98,14 @@ def main(argv=None):
         failed |= bool(problems)
         for name in FIGURES:
             if trips[name]:
-                rows.append((name, corner, len(trips[name])) + statistics(trips[name]))
+                shape = str(sum(trips[SHAPE])) if name == "UDS" else "-"
+                rows.append((name, corner, len(trips[name])) + statistics(trips[name]) + (shape,))
 
     print(f"\n| Detector | Corner | Samples | Mean (mV) | Sigma (mV) | Min (mV) | Max (mV) | "
-          f"Outside {WINDOW_MV[0]:g} to {WINDOW_MV[1]:g} mV |")
-    print("|---|---|---|---|---|---|---|---|")
-    for name, corner, count, mean, sigma, low, high, outside in sorted(rows):
-        print(f"| {name} | {corner} | {count} | {mean:.2f} | {sigma:.2f} | {low:.2f} | {high:.2f} | {outside} |")
+          f"Outside {WINDOW_MV[0]:g} to {WINDOW_MV[1]:g} mV | In window, bench |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for name, corner, count, mean, sigma, low, high, outside, shape in sorted(rows):
+        print(f"| {name} | {corner} | {count} | {mean:.2f} | {sigma:.2f} | {low:.2f} | {high:.2f} | {outside} | {shape} |")
     return 1 if failed else 0
 
 

@@ -257,26 +257,81 @@ def test_iq_adds_the_reference_current_either_way():
         assert figures["iq_ua"] == pytest.approx(103, rel=1e-6)
 
 
-def test_thresholds_from_a_ramp():
-    time = np.linspace(0, 200e-9, 20001)
-    vref = 1.40 + 0 * time
-    vout = np.where(time < 100e-9, 1.40 - 0.5e6 * time, 1.35 + 1e6 * (time - 100e-9))
-    uds = SUPPLY * (vout < 1.372) * (time < 100e-9)
-    ovs = SUPPLY * (vout > 1.428) * (time > 100e-9)
-    figures = measure.threshold_figures({"time": time, "vout": vout, "vref": vref, "uds": uds, "ovs": ovs}, SUPPLY)
-    assert figures["uds_threshold_mv"] == pytest.approx(28, abs=0.1)
-    assert figures["ovs_threshold_mv"] == pytest.approx(28, abs=0.1)
+THRESHOLD_RAMP = ([0, 10e-9, 130e-9, 162.5e-9, 272.5e-9], [1.40, 1.40, 1.34, 1.405, 1.46])
+
+
+def threshold_waves(uds_rule, ovs_trip=0.022, ramp=THRESHOLD_RAMP):
+    """The threshold bench's VOUT ramps, with UDS from uds_rule(time, vout - VREF) and a clean OVS."""
+    time = np.linspace(0, ramp[0][-1], 27251)
+    vout = np.interp(time, *ramp)
+    error = vout - 1.40
+    return {"time": time, "vout": vout, "vref": 1.40 + 0 * time,
+            "uds": SUPPLY * uds_rule(time, error), "ovs": SUPPLY * (error > ovs_trip)}
+
+
+def test_thresholds_of_a_clean_pair():
+    figures = measure.threshold_figures(threshold_waves(lambda time, error: error < -0.028), SUPPLY)
+    assert figures["uds_threshold_mv"] == pytest.approx(28, abs=0.05)
+    assert figures["ovs_threshold_mv"] == pytest.approx(22, abs=0.05)
     assert figures["uds_in_window"] == 1
 
 
-def test_threshold_outside_the_window():
-    time = np.linspace(0, 200e-9, 20001)
-    vout = np.where(time < 100e-9, 1.40 - 0.6e6 * time, 1.34 + 1e6 * (time - 100e-9))
-    uds = SUPPLY * (vout < 1.345) * (time < 100e-9)
-    ovs = SUPPLY * (vout > 1.42) * (time > 100e-9)
-    figures = measure.threshold_figures({"time": time, "vout": vout, "vref": 1.40 + 0 * time, "uds": uds, "ovs": ovs}, SUPPLY)
-    assert figures["uds_threshold_mv"] == pytest.approx(55, abs=0.1)
+@pytest.mark.parametrize("rule, reading", [
+    # beyond the window on the falling ramp
+    (lambda time, error: error < -0.055, 55),
+    # inputs swapped: high at VREF, rises again on the rising ramp, 25 mV below VREF
+    (lambda time, error: error > -0.025, 25),
+    # low at VREF, but its one rise is on the rising ramp
+    (lambda time, error: (error > -0.010) & (time > 130e-9), 10),
+    # two rises on the falling ramp
+    (lambda time, error: ((error < -0.028) & (error > -0.030)) | (error < -0.032), 28),
+])
+def test_thresholds_out_of_the_window(rule, reading):
+    figures = measure.threshold_figures(threshold_waves(rule), SUPPLY)
     assert figures["uds_in_window"] == 0
+    assert figures["uds_threshold_mv"] == pytest.approx(reading, abs=0.05)
+
+
+def test_a_uds_that_never_rises_is_out_with_no_threshold():
+    figures = measure.threshold_figures(threshold_waves(lambda time, error: 0 * error > 1), SUPPLY)
+    assert figures["uds_in_window"] == 0
+    assert np.isnan(figures["uds_threshold_mv"])
+
+
+def test_a_uds_high_during_the_hold_is_out():
+    figures = measure.threshold_figures(threshold_waves(lambda time, error: (error < -0.028) | (time < 5e-9)), SUPPLY)
+    assert figures["uds_in_window"] == 0
+
+
+@pytest.mark.parametrize("ramp", [
+    ([0, 120e-9, 152.5e-9, 262.5e-9], [1.40, 1.34, 1.405, 1.46]),
+    ([0, 10e-9, 130e-9, 162.5e-9, 272.5e-9], [1.40, 1.40, 1.36, 1.405, 1.46]),
+    ([0, 10e-9, 130e-9, 272.5e-9], [1.40, 1.40, 1.34, 1.44]),
+    ([0, 10e-9, 130e-9, 272.5e-9], [1.40, 1.40, 1.46, 1.34]),
+])
+def test_a_stimulus_of_another_shape_fails(ramp):
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_figures(threshold_waves(lambda time, error: error < -0.028, ramp=ramp), SUPPLY)
+
+
+def test_an_ovs_that_rises_twice_fails():
+    waves = threshold_waves(lambda time, error: error < -0.028)
+    error = waves["vout"] - 1.40
+    waves["ovs"] = SUPPLY * (((error > 0.022) & (error < 0.024)) | (error > 0.026))
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_figures(waves, SUPPLY)
+
+
+def test_threshold_file_round_trip(tmp_path, capsys):
+    write(tmp_path / "threshold.txt", threshold_waves(lambda time, error: error < -0.028))
+    assert measure.main(["threshold", "--data", str(tmp_path / "threshold.txt"), "--vdd", "1.8"]) == 0
+    assert "uds_in_window = 1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["missing.txt", "garbled_threshold.txt", "no_column_threshold.txt"])
+def test_bad_threshold_input_fails(case, capsys):
+    assert measure.main(["threshold", "--data", str(CASES / case), "--vdd", "1.8"]) == 1
+    assert "error: threshold:" in capsys.readouterr().err
 
 
 def test_startup_half_current():
