@@ -13,7 +13,7 @@ vclock clk 0 0
 vclear qclr 0 0
 
 * vout 90 mV below VREF and back, then 90 mV above and back, at 15 mV/ns
-vsense sensesource 0 dc 1.40 pwl(0 1.40 20n 1.40 26n 1.31 40n 1.31 46n 1.40 60n 1.40 66n 1.49 80n 1.49 86n 1.40 100n 1.40)
+vsense sensesource 0 dc 1.40 pwl(0 1.40 5n 1.40 11n 1.31 20n 1.31 26n 1.40 35n 1.40 41n 1.49 50n 1.49 56n 1.40 65n 1.40)
 rsense sensesource vout 10
 cvout vout vss 30f
 
@@ -32,32 +32,48 @@ cwvovs vovs vss 15f
 .control
 set num_threads=1
 
-* trip points from a dc sweep, no hysteresis to speak of
-dc vsense 1.36 1.44 0.2m
+* trip points from a coarse dc sweep, then a fine one around each
+* The quantizer's error latch needs gmin stepping at most dc points, so the fine sweeps cover 4 mV each.
+dc vsense 1.35 1.45 2m
 let halfsupply = v(supply)[0] / 2
 let lowsupply = v(supply)[0] / 10
 let highsupply = 0.9 * v(supply)[0]
 set half = "$&halfsupply"
 set low = "$&lowsupply"
 set high = "$&highsupply"
+meas dc udscoarse find v(vout) when v(uds)=$half cross=1
+meas dc ovscoarse find v(vout) when v(ovs)=$half cross=1
+let udsfrom = udscoarse - 2m
+let udsto = udscoarse + 2m
+let ovsfrom = ovscoarse - 2m
+let ovsto = ovscoarse + 2m
+set udsfrom = "$&udsfrom"
+set udsto = "$&udsto"
+set ovsfrom = "$&ovsfrom"
+set ovsto = "$&ovsto"
+
+* each dc run is a plot of its own, so its figures are printed before the next
+dc vsense $udsfrom $udsto 0.1m
 meas dc udstrip find v(vout) when v(uds)=$half cross=1
-meas dc ovstrip find v(vout) when v(ovs)=$half cross=1
 meas dc udsref find v(vref) when v(uds)=$half cross=1
-meas dc ovsref find v(vref) when v(ovs)=$half cross=1
 meas dc udstap find v(vuds) when v(uds)=$half cross=1
-meas dc ovstap find v(vovs) when v(ovs)=$half cross=1
 let uds_trip_mv = 1000 * (udsref - udstrip)
-let ovs_trip_mv = 1000 * (ovstrip - ovsref)
 let uds_offset_mv = 1000 * (udstap - udstrip)
-let ovs_offset_mv = 1000 * (ovstrip - ovstap)
 echo "uds_trip_mv = $&uds_trip_mv"
-echo "ovs_trip_mv = $&ovs_trip_mv"
 echo "uds_offset_mv = $&uds_offset_mv"
-echo "ovs_offset_mv = $&ovs_offset_mv"
 set udslevel = "$&udstrip"
+
+dc vsense $ovsfrom $ovsto 0.1m
+meas dc ovstrip find v(vout) when v(ovs)=$half cross=1
+meas dc ovsref find v(vref) when v(ovs)=$half cross=1
+meas dc ovstap find v(vovs) when v(ovs)=$half cross=1
+let ovs_trip_mv = 1000 * (ovstrip - ovsref)
+let ovs_offset_mv = 1000 * (ovstrip - ovstap)
+echo "ovs_trip_mv = $&ovs_trip_mv"
+echo "ovs_offset_mv = $&ovs_offset_mv"
 set ovslevel = "$&ovstrip"
 
-tran 10p 100n
+tran 10p 65n
 meas tran udsin when v(vout)=$udslevel fall=1
 meas tran udsup when v(uds)=$half rise=1
 meas tran udsback when v(vout)=$udslevel rise=1
