@@ -18,7 +18,9 @@ rsense sensesource vout 10
 cvout vout vss 30f
 
 xbias vin vss nbias pbias vovs gotsag_bias
-xdetector vin vss vout vuds vovs nbias uds ovs gotsag_detector
+* ammeter for the comparators' supply current
+vdetector vin detectorsupply 0
+xdetector detectorsupply vss vout vuds vovs nbias uds ovs gotsag_detector
 xquantizer vin vss vref vout vovs vuds nbias pbias uds clk qclr q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
 
 * next stage as in the controller harness
@@ -88,6 +90,8 @@ let uds_delay_ns = 1e9 * (udsup - udsin)
 let uds_release_ns = 1e9 * (udsdown - udsback)
 let ovs_delay_ns = 1e9 * (ovsup - ovsin)
 let ovs_release_ns = 1e9 * (ovsdown - ovsback)
+meas tran detectorsupply avg i(vdetector) from=1n to=5n
+let comparator_ua = 0.5e6 * detectorsupply
 let uds_rise_ps = 1e12 * udsrise
 let uds_fall_ps = 1e12 * udsfall
 echo "uds_delay_ns = $&uds_delay_ns"
@@ -96,5 +100,6 @@ echo "ovs_delay_ns = $&ovs_delay_ns"
 echo "ovs_release_ns = $&ovs_release_ns"
 echo "uds_rise_ps = $&uds_rise_ps"
 echo "uds_fall_ps = $&uds_fall_ps"
+echo "comparator_ua = $&comparator_ua"
 .endc
 .end
