@@ -248,7 +248,7 @@ xbq4 q4 vss vss vin vin q4_in sky130_fd_sc_hd__buf_1
 xbq5 q5 vss vss vin vin q5_in sky130_fd_sc_hd__buf_1
 xbq6 q6 vss vss vin vin q6_in sky130_fd_sc_hd__buf_1
 
-.tran 50p 59300n 0 1n
+.tran 50p 59300n 0 5n
 
 .control
 set num_threads=1

@@ -16,6 +16,8 @@ xbclk clkin vss vss vin vin clk sky130_fd_sc_hd__clkbuf_4
 * qclr is high from 7 to 11 ns and fire falls at 8.8 ns
 * vout falls through each level 1 ns after the fire edge, near the strobe, first at 2.5 mV/ns, then at 15 mV/ns,
 * over levels from 28 to 70 mV below VREF in 0.5 mV steps; the trip is read as VOUT at the strobe's mid-swing
+* the first level of each ramp is strobed twice and its first strobe is not read, because the first strobe
+* after a long idle trips a few mV away from one 20 ns after the last
 * the sources are written by bench/taps_staircase.py ramp
 vfire firesource 0 pwl(0 0 20n 0 20.2n {vdd} 28.8n {vdd} 29n 0 40n 0
 + 40.2n {vdd} 48.8n {vdd} 49n 0 60n 0 60.2n {vdd} 68.8n {vdd}
@@ -130,7 +132,8 @@ vfire firesource 0 pwl(0 0 20n 0 20.2n {vdd} 28.8n {vdd} 29n 0 40n 0
 + 3309n 0 3320n 0 3320.2n {vdd} 3328.8n {vdd} 3329n 0 3340n 0
 + 3340.2n {vdd} 3348.8n {vdd} 3349n 0 3360n 0 3360.2n {vdd} 3368.8n {vdd}
 + 3369n 0 3380n 0 3380.2n {vdd} 3388.8n {vdd} 3389n 0 3400n 0
-+ 3400.2n {vdd} 3408.8n {vdd} 3409n 0
++ 3400.2n {vdd} 3408.8n {vdd} 3409n 0 3420n 0 3420.2n {vdd} 3428.8n {vdd}
++ 3429n 0 3440n 0 3440.2n {vdd} 3448.8n {vdd} 3449n 0
 + )
 rfire firesource firein 50
 xbfire firein vss vss vin vin fire sky130_fd_sc_hd__buf_1
@@ -249,97 +252,100 @@ vclear clearsource 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 27n 0 27.2n {vdd} 31n {vdd}
 + 3307.2n {vdd} 3311n {vdd} 3311.2n 0 3327n 0 3327.2n {vdd} 3331n {vdd}
 + 3331.2n 0 3347n 0 3347.2n {vdd} 3351n {vdd} 3351.2n 0 3367n 0
 + 3367.2n {vdd} 3371n {vdd} 3371.2n 0 3387n 0 3387.2n {vdd} 3391n {vdd}
-+ 3391.2n 0 3407n 0 3407.2n {vdd} 3411n {vdd} 3411.2n 0
++ 3391.2n 0 3407n 0 3407.2n {vdd} 3411n {vdd} 3411.2n 0 3427n 0
++ 3427.2n {vdd} 3431n {vdd} 3431.2n 0 3447n 0 3447.2n {vdd} 3451n {vdd}
++ 3451.2n 0
 + )
 rclear clearsource clearin 50
 xbclear clearin vss vss vin vin qclr sky130_fd_sc_hd__buf_1
 
-vsense sensesource 0 pwl(0 1.37950 18n 1.37950 24n 1.36450 30n 1.36450 38n 1.37900 44n 1.36400
-+ 50n 1.36400 58n 1.37850 64n 1.36350 70n 1.36350 78n 1.37800 84n 1.36300
-+ 90n 1.36300 98n 1.37750 104n 1.36250 110n 1.36250 118n 1.37700 124n 1.36200
-+ 130n 1.36200 138n 1.37650 144n 1.36150 150n 1.36150 158n 1.37600 164n 1.36100
-+ 170n 1.36100 178n 1.37550 184n 1.36050 190n 1.36050 198n 1.37500 204n 1.36000
-+ 210n 1.36000 218n 1.37450 224n 1.35950 230n 1.35950 238n 1.37400 244n 1.35900
-+ 250n 1.35900 258n 1.37350 264n 1.35850 270n 1.35850 278n 1.37300 284n 1.35800
-+ 290n 1.35800 298n 1.37250 304n 1.35750 310n 1.35750 318n 1.37200 324n 1.35700
-+ 330n 1.35700 338n 1.37150 344n 1.35650 350n 1.35650 358n 1.37100 364n 1.35600
-+ 370n 1.35600 378n 1.37050 384n 1.35550 390n 1.35550 398n 1.37000 404n 1.35500
-+ 410n 1.35500 418n 1.36950 424n 1.35450 430n 1.35450 438n 1.36900 444n 1.35400
-+ 450n 1.35400 458n 1.36850 464n 1.35350 470n 1.35350 478n 1.36800 484n 1.35300
-+ 490n 1.35300 498n 1.36750 504n 1.35250 510n 1.35250 518n 1.36700 524n 1.35200
-+ 530n 1.35200 538n 1.36650 544n 1.35150 550n 1.35150 558n 1.36600 564n 1.35100
-+ 570n 1.35100 578n 1.36550 584n 1.35050 590n 1.35050 598n 1.36500 604n 1.35000
-+ 610n 1.35000 618n 1.36450 624n 1.34950 630n 1.34950 638n 1.36400 644n 1.34900
-+ 650n 1.34900 658n 1.36350 664n 1.34850 670n 1.34850 678n 1.36300 684n 1.34800
-+ 690n 1.34800 698n 1.36250 704n 1.34750 710n 1.34750 718n 1.36200 724n 1.34700
-+ 730n 1.34700 738n 1.36150 744n 1.34650 750n 1.34650 758n 1.36100 764n 1.34600
-+ 770n 1.34600 778n 1.36050 784n 1.34550 790n 1.34550 798n 1.36000 804n 1.34500
-+ 810n 1.34500 818n 1.35950 824n 1.34450 830n 1.34450 838n 1.35900 844n 1.34400
-+ 850n 1.34400 858n 1.35850 864n 1.34350 870n 1.34350 878n 1.35800 884n 1.34300
-+ 890n 1.34300 898n 1.35750 904n 1.34250 910n 1.34250 918n 1.35700 924n 1.34200
-+ 930n 1.34200 938n 1.35650 944n 1.34150 950n 1.34150 958n 1.35600 964n 1.34100
-+ 970n 1.34100 978n 1.35550 984n 1.34050 990n 1.34050 998n 1.35500 1004n 1.34000
-+ 1010n 1.34000 1018n 1.35450 1024n 1.33950 1030n 1.33950 1038n 1.35400 1044n 1.33900
-+ 1050n 1.33900 1058n 1.35350 1064n 1.33850 1070n 1.33850 1078n 1.35300 1084n 1.33800
-+ 1090n 1.33800 1098n 1.35250 1104n 1.33750 1110n 1.33750 1118n 1.35200 1124n 1.33700
-+ 1130n 1.33700 1138n 1.35150 1144n 1.33650 1150n 1.33650 1158n 1.35100 1164n 1.33600
-+ 1170n 1.33600 1178n 1.35050 1184n 1.33550 1190n 1.33550 1198n 1.35000 1204n 1.33500
-+ 1210n 1.33500 1218n 1.34950 1224n 1.33450 1230n 1.33450 1238n 1.34900 1244n 1.33400
-+ 1250n 1.33400 1258n 1.34850 1264n 1.33350 1270n 1.33350 1278n 1.34800 1284n 1.33300
-+ 1290n 1.33300 1298n 1.34750 1304n 1.33250 1310n 1.33250 1318n 1.34700 1324n 1.33200
-+ 1330n 1.33200 1338n 1.34650 1344n 1.33150 1350n 1.33150 1358n 1.34600 1364n 1.33100
-+ 1370n 1.33100 1378n 1.34550 1384n 1.33050 1390n 1.33050 1398n 1.34500 1404n 1.33000
-+ 1410n 1.33000 1418n 1.34450 1424n 1.32950 1430n 1.32950 1438n 1.34400 1444n 1.32900
-+ 1450n 1.32900 1458n 1.34350 1464n 1.32850 1470n 1.32850 1478n 1.34300 1484n 1.32800
-+ 1490n 1.32800 1498n 1.34250 1504n 1.32750 1510n 1.32750 1518n 1.34200 1524n 1.32700
-+ 1530n 1.32700 1538n 1.34150 1544n 1.32650 1550n 1.32650 1558n 1.34100 1564n 1.32600
-+ 1570n 1.32600 1578n 1.34050 1584n 1.32550 1590n 1.32550 1598n 1.34000 1604n 1.32500
-+ 1610n 1.32500 1618n 1.33950 1624n 1.32450 1630n 1.32450 1638n 1.33900 1644n 1.32400
-+ 1650n 1.32400 1658n 1.33850 1664n 1.32350 1670n 1.32350 1678n 1.33800 1684n 1.32300
-+ 1690n 1.32300 1698n 1.33750 1704n 1.32250 1710n 1.32250 1718n 1.41700 1724n 1.32700
-+ 1730n 1.32700 1738n 1.41650 1744n 1.32650 1750n 1.32650 1758n 1.41600 1764n 1.32600
-+ 1770n 1.32600 1778n 1.41550 1784n 1.32550 1790n 1.32550 1798n 1.41500 1804n 1.32500
-+ 1810n 1.32500 1818n 1.41450 1824n 1.32450 1830n 1.32450 1838n 1.41400 1844n 1.32400
-+ 1850n 1.32400 1858n 1.41350 1864n 1.32350 1870n 1.32350 1878n 1.41300 1884n 1.32300
-+ 1890n 1.32300 1898n 1.41250 1904n 1.32250 1910n 1.32250 1918n 1.41200 1924n 1.32200
-+ 1930n 1.32200 1938n 1.41150 1944n 1.32150 1950n 1.32150 1958n 1.41100 1964n 1.32100
-+ 1970n 1.32100 1978n 1.41050 1984n 1.32050 1990n 1.32050 1998n 1.41000 2004n 1.32000
-+ 2010n 1.32000 2018n 1.40950 2024n 1.31950 2030n 1.31950 2038n 1.40900 2044n 1.31900
-+ 2050n 1.31900 2058n 1.40850 2064n 1.31850 2070n 1.31850 2078n 1.40800 2084n 1.31800
-+ 2090n 1.31800 2098n 1.40750 2104n 1.31750 2110n 1.31750 2118n 1.40700 2124n 1.31700
-+ 2130n 1.31700 2138n 1.40650 2144n 1.31650 2150n 1.31650 2158n 1.40600 2164n 1.31600
-+ 2170n 1.31600 2178n 1.40550 2184n 1.31550 2190n 1.31550 2198n 1.40500 2204n 1.31500
-+ 2210n 1.31500 2218n 1.40450 2224n 1.31450 2230n 1.31450 2238n 1.40400 2244n 1.31400
-+ 2250n 1.31400 2258n 1.40350 2264n 1.31350 2270n 1.31350 2278n 1.40300 2284n 1.31300
-+ 2290n 1.31300 2298n 1.40250 2304n 1.31250 2310n 1.31250 2318n 1.40200 2324n 1.31200
-+ 2330n 1.31200 2338n 1.40150 2344n 1.31150 2350n 1.31150 2358n 1.40100 2364n 1.31100
-+ 2370n 1.31100 2378n 1.40050 2384n 1.31050 2390n 1.31050 2398n 1.40000 2404n 1.31000
-+ 2410n 1.31000 2418n 1.39950 2424n 1.30950 2430n 1.30950 2438n 1.39900 2444n 1.30900
-+ 2450n 1.30900 2458n 1.39850 2464n 1.30850 2470n 1.30850 2478n 1.39800 2484n 1.30800
-+ 2490n 1.30800 2498n 1.39750 2504n 1.30750 2510n 1.30750 2518n 1.39700 2524n 1.30700
-+ 2530n 1.30700 2538n 1.39650 2544n 1.30650 2550n 1.30650 2558n 1.39600 2564n 1.30600
-+ 2570n 1.30600 2578n 1.39550 2584n 1.30550 2590n 1.30550 2598n 1.39500 2604n 1.30500
-+ 2610n 1.30500 2618n 1.39450 2624n 1.30450 2630n 1.30450 2638n 1.39400 2644n 1.30400
-+ 2650n 1.30400 2658n 1.39350 2664n 1.30350 2670n 1.30350 2678n 1.39300 2684n 1.30300
-+ 2690n 1.30300 2698n 1.39250 2704n 1.30250 2710n 1.30250 2718n 1.39200 2724n 1.30200
-+ 2730n 1.30200 2738n 1.39150 2744n 1.30150 2750n 1.30150 2758n 1.39100 2764n 1.30100
-+ 2770n 1.30100 2778n 1.39050 2784n 1.30050 2790n 1.30050 2798n 1.39000 2804n 1.30000
-+ 2810n 1.30000 2818n 1.38950 2824n 1.29950 2830n 1.29950 2838n 1.38900 2844n 1.29900
-+ 2850n 1.29900 2858n 1.38850 2864n 1.29850 2870n 1.29850 2878n 1.38800 2884n 1.29800
-+ 2890n 1.29800 2898n 1.38750 2904n 1.29750 2910n 1.29750 2918n 1.38700 2924n 1.29700
-+ 2930n 1.29700 2938n 1.38650 2944n 1.29650 2950n 1.29650 2958n 1.38600 2964n 1.29600
-+ 2970n 1.29600 2978n 1.38550 2984n 1.29550 2990n 1.29550 2998n 1.38500 3004n 1.29500
-+ 3010n 1.29500 3018n 1.38450 3024n 1.29450 3030n 1.29450 3038n 1.38400 3044n 1.29400
-+ 3050n 1.29400 3058n 1.38350 3064n 1.29350 3070n 1.29350 3078n 1.38300 3084n 1.29300
-+ 3090n 1.29300 3098n 1.38250 3104n 1.29250 3110n 1.29250 3118n 1.38200 3124n 1.29200
-+ 3130n 1.29200 3138n 1.38150 3144n 1.29150 3150n 1.29150 3158n 1.38100 3164n 1.29100
-+ 3170n 1.29100 3178n 1.38050 3184n 1.29050 3190n 1.29050 3198n 1.38000 3204n 1.29000
-+ 3210n 1.29000 3218n 1.37950 3224n 1.28950 3230n 1.28950 3238n 1.37900 3244n 1.28900
-+ 3250n 1.28900 3258n 1.37850 3264n 1.28850 3270n 1.28850 3278n 1.37800 3284n 1.28800
-+ 3290n 1.28800 3298n 1.37750 3304n 1.28750 3310n 1.28750 3318n 1.37700 3324n 1.28700
-+ 3330n 1.28700 3338n 1.37650 3344n 1.28650 3350n 1.28650 3358n 1.37600 3364n 1.28600
-+ 3370n 1.28600 3378n 1.37550 3384n 1.28550 3390n 1.28550 3398n 1.37500 3404n 1.28500
-+ 3410n 1.28500
+vsense sensesource 0 pwl(0 1.37950 18n 1.37950 24n 1.36450 30n 1.36450 38n 1.37950 44n 1.36450
++ 50n 1.36450 58n 1.37900 64n 1.36400 70n 1.36400 78n 1.37850 84n 1.36350
++ 90n 1.36350 98n 1.37800 104n 1.36300 110n 1.36300 118n 1.37750 124n 1.36250
++ 130n 1.36250 138n 1.37700 144n 1.36200 150n 1.36200 158n 1.37650 164n 1.36150
++ 170n 1.36150 178n 1.37600 184n 1.36100 190n 1.36100 198n 1.37550 204n 1.36050
++ 210n 1.36050 218n 1.37500 224n 1.36000 230n 1.36000 238n 1.37450 244n 1.35950
++ 250n 1.35950 258n 1.37400 264n 1.35900 270n 1.35900 278n 1.37350 284n 1.35850
++ 290n 1.35850 298n 1.37300 304n 1.35800 310n 1.35800 318n 1.37250 324n 1.35750
++ 330n 1.35750 338n 1.37200 344n 1.35700 350n 1.35700 358n 1.37150 364n 1.35650
++ 370n 1.35650 378n 1.37100 384n 1.35600 390n 1.35600 398n 1.37050 404n 1.35550
++ 410n 1.35550 418n 1.37000 424n 1.35500 430n 1.35500 438n 1.36950 444n 1.35450
++ 450n 1.35450 458n 1.36900 464n 1.35400 470n 1.35400 478n 1.36850 484n 1.35350
++ 490n 1.35350 498n 1.36800 504n 1.35300 510n 1.35300 518n 1.36750 524n 1.35250
++ 530n 1.35250 538n 1.36700 544n 1.35200 550n 1.35200 558n 1.36650 564n 1.35150
++ 570n 1.35150 578n 1.36600 584n 1.35100 590n 1.35100 598n 1.36550 604n 1.35050
++ 610n 1.35050 618n 1.36500 624n 1.35000 630n 1.35000 638n 1.36450 644n 1.34950
++ 650n 1.34950 658n 1.36400 664n 1.34900 670n 1.34900 678n 1.36350 684n 1.34850
++ 690n 1.34850 698n 1.36300 704n 1.34800 710n 1.34800 718n 1.36250 724n 1.34750
++ 730n 1.34750 738n 1.36200 744n 1.34700 750n 1.34700 758n 1.36150 764n 1.34650
++ 770n 1.34650 778n 1.36100 784n 1.34600 790n 1.34600 798n 1.36050 804n 1.34550
++ 810n 1.34550 818n 1.36000 824n 1.34500 830n 1.34500 838n 1.35950 844n 1.34450
++ 850n 1.34450 858n 1.35900 864n 1.34400 870n 1.34400 878n 1.35850 884n 1.34350
++ 890n 1.34350 898n 1.35800 904n 1.34300 910n 1.34300 918n 1.35750 924n 1.34250
++ 930n 1.34250 938n 1.35700 944n 1.34200 950n 1.34200 958n 1.35650 964n 1.34150
++ 970n 1.34150 978n 1.35600 984n 1.34100 990n 1.34100 998n 1.35550 1004n 1.34050
++ 1010n 1.34050 1018n 1.35500 1024n 1.34000 1030n 1.34000 1038n 1.35450 1044n 1.33950
++ 1050n 1.33950 1058n 1.35400 1064n 1.33900 1070n 1.33900 1078n 1.35350 1084n 1.33850
++ 1090n 1.33850 1098n 1.35300 1104n 1.33800 1110n 1.33800 1118n 1.35250 1124n 1.33750
++ 1130n 1.33750 1138n 1.35200 1144n 1.33700 1150n 1.33700 1158n 1.35150 1164n 1.33650
++ 1170n 1.33650 1178n 1.35100 1184n 1.33600 1190n 1.33600 1198n 1.35050 1204n 1.33550
++ 1210n 1.33550 1218n 1.35000 1224n 1.33500 1230n 1.33500 1238n 1.34950 1244n 1.33450
++ 1250n 1.33450 1258n 1.34900 1264n 1.33400 1270n 1.33400 1278n 1.34850 1284n 1.33350
++ 1290n 1.33350 1298n 1.34800 1304n 1.33300 1310n 1.33300 1318n 1.34750 1324n 1.33250
++ 1330n 1.33250 1338n 1.34700 1344n 1.33200 1350n 1.33200 1358n 1.34650 1364n 1.33150
++ 1370n 1.33150 1378n 1.34600 1384n 1.33100 1390n 1.33100 1398n 1.34550 1404n 1.33050
++ 1410n 1.33050 1418n 1.34500 1424n 1.33000 1430n 1.33000 1438n 1.34450 1444n 1.32950
++ 1450n 1.32950 1458n 1.34400 1464n 1.32900 1470n 1.32900 1478n 1.34350 1484n 1.32850
++ 1490n 1.32850 1498n 1.34300 1504n 1.32800 1510n 1.32800 1518n 1.34250 1524n 1.32750
++ 1530n 1.32750 1538n 1.34200 1544n 1.32700 1550n 1.32700 1558n 1.34150 1564n 1.32650
++ 1570n 1.32650 1578n 1.34100 1584n 1.32600 1590n 1.32600 1598n 1.34050 1604n 1.32550
++ 1610n 1.32550 1618n 1.34000 1624n 1.32500 1630n 1.32500 1638n 1.33950 1644n 1.32450
++ 1650n 1.32450 1658n 1.33900 1664n 1.32400 1670n 1.32400 1678n 1.33850 1684n 1.32350
++ 1690n 1.32350 1698n 1.33800 1704n 1.32300 1710n 1.32300 1718n 1.33750 1724n 1.32250
++ 1730n 1.32250 1738n 1.41700 1744n 1.32700 1750n 1.32700 1758n 1.41700 1764n 1.32700
++ 1770n 1.32700 1778n 1.41650 1784n 1.32650 1790n 1.32650 1798n 1.41600 1804n 1.32600
++ 1810n 1.32600 1818n 1.41550 1824n 1.32550 1830n 1.32550 1838n 1.41500 1844n 1.32500
++ 1850n 1.32500 1858n 1.41450 1864n 1.32450 1870n 1.32450 1878n 1.41400 1884n 1.32400
++ 1890n 1.32400 1898n 1.41350 1904n 1.32350 1910n 1.32350 1918n 1.41300 1924n 1.32300
++ 1930n 1.32300 1938n 1.41250 1944n 1.32250 1950n 1.32250 1958n 1.41200 1964n 1.32200
++ 1970n 1.32200 1978n 1.41150 1984n 1.32150 1990n 1.32150 1998n 1.41100 2004n 1.32100
++ 2010n 1.32100 2018n 1.41050 2024n 1.32050 2030n 1.32050 2038n 1.41000 2044n 1.32000
++ 2050n 1.32000 2058n 1.40950 2064n 1.31950 2070n 1.31950 2078n 1.40900 2084n 1.31900
++ 2090n 1.31900 2098n 1.40850 2104n 1.31850 2110n 1.31850 2118n 1.40800 2124n 1.31800
++ 2130n 1.31800 2138n 1.40750 2144n 1.31750 2150n 1.31750 2158n 1.40700 2164n 1.31700
++ 2170n 1.31700 2178n 1.40650 2184n 1.31650 2190n 1.31650 2198n 1.40600 2204n 1.31600
++ 2210n 1.31600 2218n 1.40550 2224n 1.31550 2230n 1.31550 2238n 1.40500 2244n 1.31500
++ 2250n 1.31500 2258n 1.40450 2264n 1.31450 2270n 1.31450 2278n 1.40400 2284n 1.31400
++ 2290n 1.31400 2298n 1.40350 2304n 1.31350 2310n 1.31350 2318n 1.40300 2324n 1.31300
++ 2330n 1.31300 2338n 1.40250 2344n 1.31250 2350n 1.31250 2358n 1.40200 2364n 1.31200
++ 2370n 1.31200 2378n 1.40150 2384n 1.31150 2390n 1.31150 2398n 1.40100 2404n 1.31100
++ 2410n 1.31100 2418n 1.40050 2424n 1.31050 2430n 1.31050 2438n 1.40000 2444n 1.31000
++ 2450n 1.31000 2458n 1.39950 2464n 1.30950 2470n 1.30950 2478n 1.39900 2484n 1.30900
++ 2490n 1.30900 2498n 1.39850 2504n 1.30850 2510n 1.30850 2518n 1.39800 2524n 1.30800
++ 2530n 1.30800 2538n 1.39750 2544n 1.30750 2550n 1.30750 2558n 1.39700 2564n 1.30700
++ 2570n 1.30700 2578n 1.39650 2584n 1.30650 2590n 1.30650 2598n 1.39600 2604n 1.30600
++ 2610n 1.30600 2618n 1.39550 2624n 1.30550 2630n 1.30550 2638n 1.39500 2644n 1.30500
++ 2650n 1.30500 2658n 1.39450 2664n 1.30450 2670n 1.30450 2678n 1.39400 2684n 1.30400
++ 2690n 1.30400 2698n 1.39350 2704n 1.30350 2710n 1.30350 2718n 1.39300 2724n 1.30300
++ 2730n 1.30300 2738n 1.39250 2744n 1.30250 2750n 1.30250 2758n 1.39200 2764n 1.30200
++ 2770n 1.30200 2778n 1.39150 2784n 1.30150 2790n 1.30150 2798n 1.39100 2804n 1.30100
++ 2810n 1.30100 2818n 1.39050 2824n 1.30050 2830n 1.30050 2838n 1.39000 2844n 1.30000
++ 2850n 1.30000 2858n 1.38950 2864n 1.29950 2870n 1.29950 2878n 1.38900 2884n 1.29900
++ 2890n 1.29900 2898n 1.38850 2904n 1.29850 2910n 1.29850 2918n 1.38800 2924n 1.29800
++ 2930n 1.29800 2938n 1.38750 2944n 1.29750 2950n 1.29750 2958n 1.38700 2964n 1.29700
++ 2970n 1.29700 2978n 1.38650 2984n 1.29650 2990n 1.29650 2998n 1.38600 3004n 1.29600
++ 3010n 1.29600 3018n 1.38550 3024n 1.29550 3030n 1.29550 3038n 1.38500 3044n 1.29500
++ 3050n 1.29500 3058n 1.38450 3064n 1.29450 3070n 1.29450 3078n 1.38400 3084n 1.29400
++ 3090n 1.29400 3098n 1.38350 3104n 1.29350 3110n 1.29350 3118n 1.38300 3124n 1.29300
++ 3130n 1.29300 3138n 1.38250 3144n 1.29250 3150n 1.29250 3158n 1.38200 3164n 1.29200
++ 3170n 1.29200 3178n 1.38150 3184n 1.29150 3190n 1.29150 3198n 1.38100 3204n 1.29100
++ 3210n 1.29100 3218n 1.38050 3224n 1.29050 3230n 1.29050 3238n 1.38000 3244n 1.29000
++ 3250n 1.29000 3258n 1.37950 3264n 1.28950 3270n 1.28950 3278n 1.37900 3284n 1.28900
++ 3290n 1.28900 3298n 1.37850 3304n 1.28850 3310n 1.28850 3318n 1.37800 3324n 1.28800
++ 3330n 1.28800 3338n 1.37750 3344n 1.28750 3350n 1.28750 3358n 1.37700 3364n 1.28700
++ 3370n 1.28700 3378n 1.37650 3384n 1.28650 3390n 1.28650 3398n 1.37600 3404n 1.28600
++ 3410n 1.28600 3418n 1.37550 3424n 1.28550 3430n 1.28550 3438n 1.37500 3444n 1.28500
++ 3450n 1.28500
 + )
 
 rsource sensesource vout 1
@@ -390,7 +396,7 @@ xbq4 q4 vss vss vin vin q4_in sky130_fd_sc_hd__buf_1
 xbq5 q5 vss vss vin vin q5_in sky130_fd_sc_hd__buf_1
 xbq6 q6 vss vss vin vin q6_in sky130_fd_sc_hd__buf_1
 
-.tran 50p 3420n 0 1n
+.tran 50p 3460n 0 1n
 
 .control
 set num_threads=1
@@ -412,7 +418,7 @@ let taps[4] = 1e3 * (v(vref)[0] - v(xquantizer.tap4)[0])
 let taps[5] = 1e3 * (v(vref)[0] - v(xquantizer.tap5)[0])
 let taps[6] = 1e3 * (v(vref)[0] - v(xquantizer.tap6)[0])
 
-* each strobe is read before it and after ready, slow ramp (case 0) for the first 85, fast (case 1) for the rest
+* each strobe is read before it and after ready, slow ramp (case 0) for the first 86, fast (case 1) for the rest
 * found is 0 until q_k first reads high and 1 once a trip is found; -1 if q_k was already high at the first level
 let trips = vector(14) * 0
 let found = vector(14) * 0
@@ -423,9 +429,10 @@ let bubbles = 0
 let ready_max = 0
 let previous = 0
 let count = 1
-while count le 170
-  let case = floor((count - 1) / 85)
-  let first = (count eq 1) + (count eq 86)
+while count le 172
+  let case = floor((count - 1) / 86)
+  let skip = (count eq 1) + (count eq 87)
+  let first = (count eq 2) + (count eq 88)
   let fire = 20n + (count - 1) * 20n
   let before = fire - 1n
   let after = fire + 6n
@@ -460,7 +467,7 @@ while count le 170
   let code[5] = c5 gt half
   let code[6] = c6 gt half
 
-  let k = 0
+  let k = 7 * skip
   while k lt 7
     let slot = 7 * case + k
     if code[k]

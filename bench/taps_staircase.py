@@ -41,12 +41,13 @@ def staircase():
 
 
 def ramp():
-    """one strobe every REPEAT ns, VOUT falling through each level 1 ns after the fire edge, near the strobe"""
+    """one strobe every REPEAT ns, VOUT falling through each level 1 ns after the fire edge, near the strobe;
+    the first level of each ramp is strobed twice, so every level read follows a strobe 20 ns before it"""
     points = [f"0 {volts(RAMP[0] - 3 * SLOPES[0])}"]
     fires = []
     when = START
     for slope in SLOPES:
-        for depth in RAMP:
+        for depth in RAMP[:1] + RAMP:
             crossing = when + 1.0
             points += [f"{crossing - 3:g}n {volts(depth - 3 * slope)}", f"{crossing + 3:g}n {volts(depth + 3 * slope)}",
                        f"{when + 10:g}n {volts(depth + 3 * slope)}"]

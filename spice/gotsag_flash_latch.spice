@@ -9,6 +9,13 @@ XM3 fallp clk vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 XM4 falln clk vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u/0.15u: matches M3
 XM5 tail clk vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u/0.15u: holds the tail at vin, so the pair is off between strobes
 
+* kickback cancellation: a copy of the pair whose channel empties as the pair's fills, so neither the tap
+* nor the shared sense line has to supply the pair's gate charge
+XM20 mirror tail vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u/0.15u: mirror edge timed to the pair's draw at tt, 2u gave twice the kickback
+XM21 mirror tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/0.15u: with M20
+XM22 mirror inp mirror vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: the gate charge of M1
+XM23 mirror inn mirror vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: the gate charge of M2
+
 * second tail clock
 XM6 clkb clk vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/0.15u: second tail and four resets
 XM7 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.15u: second tail and four resets
