@@ -14,7 +14,7 @@ xbclk clkin vss vss vin vin clk sky130_fd_sc_hd__clkbuf_4
 * strobe edges on the quantizer's uds input, apart from the detector, which stays tripped below 25 mV
 * each level is held 1 us without a strobe, then strobed twice 20 ns apart; fire rises at the strobe's start,
 * q0..q6 and ready are read 6 ns later, qclr is high from 7 to 11 ns and fire falls at 8.8 ns
-* vout steps from 21 to 77 mV below VREF in 1 mV steps, about four trip sigmas either side of the taps
+* vout steps from 21 to 77 mV below VREF in 1 mV steps, 10 mV past the end taps
 * the sources are written by bench/taps_staircase.py staircase
 vfire firesource 0 pwl(0 0 1020n 0 1020.2n {vdd} 1028.8n {vdd} 1029n 0 1040n 0
 + 1040.2n {vdd} 1048.8n {vdd} 1049n 0 2060n 0 2060.2n {vdd} 2068.8n {vdd}
