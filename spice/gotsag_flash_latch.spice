@@ -1,24 +1,27 @@
 .subckt gotsag_flash_latch vin vss inp inn clk outp outn
 * outp stays high when inp > inn, outn stays high when inn > inp, both high while clk is low
 
+* input sampling
+* The switches open as clk rises and the tail starts two gate delays later, so the pair draws its gate charge
+* from the hold capacitors, equally on both sides, and not from the tap or the shared sense line.
+XM20 heldp clk inp vin sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10u/0.15u: 250 ohm, tracks vout within 50 ps
+XM21 heldn clk inn vin sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10u/0.15u: matches M20
+XC0 heldp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 7u x 7u, 0.1 pF: holds the tap while the pair turns on
+XC1 heldn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 7u x 7u, 0.1 pF: matches C0
+
 * integrating preamplifier
-XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.15u: slow enough that the second stage regenerates while the drains still differ
-XM1 fallp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: 10 um2, near weak inversion for gain
-XM2 falln inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: matches M1
+XM0 tail late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.15u: slow enough that the second stage regenerates while the drains still differ
+XM1 fallp heldp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: 10 um2, near weak inversion for gain
+XM2 falln heldn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: matches M1
 XM3 fallp clk vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u/0.15u: precharge within 1 ns
 XM4 falln clk vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u/0.15u: matches M3
 XM5 tail clk vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u/0.15u: holds the tail at vin, so the pair is off between strobes
 
-* kickback cancellation: a copy of the pair whose channel empties as the pair's fills, so neither the tap
-* nor the shared sense line has to supply the pair's gate charge
-XM20 mirror tail vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u/0.15u: mirror edge timed to the pair's draw at tt, 2u gave twice the kickback
-XM21 mirror tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/0.15u: with M20
-XM22 mirror inp mirror vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: the gate charge of M1
-XM23 mirror inn mirror vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20u/0.5u: the gate charge of M2
-
-* second tail clock
+* second tail and first tail clocks
 XM6 clkb clk vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/0.15u: second tail and four resets
 XM7 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.15u: second tail and four resets
+XM22 late clkb vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/0.15u: first tail after the switches open
+XM23 late clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/0.15u: first tail after the switches open
 
 * regenerative latch, both sides held low by the first stage's drains until they fall
 XM8 top clkb vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3u/0.15u: second tail
