@@ -396,6 +396,8 @@ xbq4 q4 vss vss vin vin q4_in sky130_fd_sc_hd__buf_1
 xbq5 q5 vss vss vin vin q5_in sky130_fd_sc_hd__buf_1
 xbq6 q6 vss vss vin vin q6_in sky130_fd_sc_hd__buf_1
 
+* the held inputs differ by a few mV on 1.4 V, below the default relative tolerance
+.option reltol=1e-4
 .tran 50p 3460n 0 1n
 
 .control
