@@ -137,7 +137,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--out", help="folder for the signoff runs, build/taps/CORNER unless given")
-    parser.add_argument("--config", default="signoff/gotsag.toml")
+    parser.add_argument("--config", default="bench/taps.toml")
     parser.add_argument("--read-only", action="store_true", help="summarise runs already in --out without simulating")
     args = parser.parse_args(argv)
     folder = Path(args.out or f"build/taps/{args.corner}")

@@ -356,7 +356,7 @@ rcout vout vout_mim sky130_fd_pr__res_generic_m4 w=40 l=300 $ 0.35 ohm: metal-4 
 rsense vout voutsense sky130_fd_pr__res_generic_m3 w=1 l=200 $ 9 ohm: 200 um of 1 um metal 3
 
 * blocks, wired as in the core except for uds
-xbias vin vss nbias pbias vovs gotsag_bias
+xbias vin vss vref nbias pbias vovs rail gotsag_bias
 xdetector vin vss voutsense vuds vovs nbias uds ovs gotsag_detector
 xquantizer vin vss vref voutsense vovs vuds nbias pbias fire clk qclr
 + q0 q1 q2 q3 q4 q5 q6 ready err gotsag_quantizer
