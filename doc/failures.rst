@@ -57,6 +57,21 @@ with ``alter`` before its transient. The pass array's sweep of VOUT now runs in 
 sweeps coarsely and then finely around each trip. A whole-circuit deck now takes about 50 s more to expand its
 netlist (512 pass fingers in the extracted array), which the benches' time-outs allow for.
 
+Output noise through the rail (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output noise estimate (``make noise``, .noise of the pass array with 11 units on and the bias block in the deck)
+rose from 9.4 to 345 uV rms, 2706 nV per root hertz at 1 kHz. The replica finger's flicker noise rides on the rail and
+moves every unit together, then the amplifier's input pair and output mirror. It is an estimate from .noise, far below
+the ripple rows, and a filter on the rail or a larger replica finger would lower it.
+
+Rail after a slow VIN ramp (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rail's capacitor to VIN makes the rail follow VIN while it ramps, which holds every unit off, and the rail is
+within 10 mV of its final value only 19.3 us after the start of a 10 us ramp at ss_cold (a start-up run of the bias
+block). The bias itself starts at 7.31 us at tt and 9.01 us at ss_cold, within its row.
+
 Detector
 --------
 
@@ -90,6 +105,59 @@ at tt:
 
 The 0.07 ns left costs about 1 mV of droop at 15 mV/ns, so the kept design trades it for the current budget, and
 ``detector_delay`` stays on the pending list with its figure.
+
+Flash quantizer
+---------------
+
+StrongARM offsets against the tap spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first flash was sized for a correct decision from 3 mV without mismatch, with taps 6 mV apart. Its first
+mismatch run (``make taps``, 20 samples at each corner, StrongARM latches) put each trip point 12 to 19 mV sigma
+about its tap, because the regenerative pair's offset passed through a low-gain 3u/0.2u input pair, and its tail
+floated between strobes, so a strobe after a long idle tripped up to 31 mV away from one 20 ns after the last. The
+latches are now double-tail latches with an integrating first stage (20u/0.5u pair, 10 um2 a side) whose every node
+is reset while the strobe is low.
+
+First stage too fast to give gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 4 um tail the first stage's drains fell in about 50 ps, before the regenerative stage started, so the second
+stage's own mismatch decided the trip (9 to 17 mV of spread). A 1 um tail lets the pair integrate for long enough;
+a charge-limited tail (a reservoir capacitor) was tried and dropped, because the reset charge of the pair's source
+filled most of the reservoir and the decision took 0.8 to 3.8 ns.
+
+Gate charge through the sense line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Seven 10 um2 pairs drew their gate charge through the core's 9 ohm sense line at the strobe, and every latch read
+VOUT 8 to 15 mV too deep. A copy of the pair driven in antiphase cancelled the charge without mismatch, but under
+mismatch the cancelled charge was a small difference of two large ones and gave shared errors of tens of mV. Each
+input now passes a 10u/0.15u PMOS switch onto a 0.1 pF MIM hold capacitor, and the switches open as the strobe rises,
+two gate delays before the first stage's tail turns on. Kickback on a tap is 0.48 mV at tt (``signoff sim
+bench/taps.toml taps --corner tt``, schematic), and a strobe after a 1 us idle trips at the same level as one 20 ns
+after the last.
+
+Decisions wrong at the default tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ngspice's default relative tolerance (1e-3, about 1.4 mV on a 1.4 V node) and 1 to 5 ns maximum steps, the held
+inputs of a latch decided wrongly in a single-strobe deck that decided correctly at 1e-4, so every flash figure taken
+before the benches set ``reltol=1e-4`` was discarded. The taps decks now set it. The timing deck steps at 10 ps and
+did not show the error.
+
+Flash trip spread, fast ramp and ready (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt without mismatch the latches trip 0.6 to 1.6 mV past their taps on the staircase, 1.1 to 1.2 mV on a 2.5 mV/ns
+ramp and 3.3 to 3.5 mV on a 15 mV/ns ramp, where the hold node lags VOUT by about 150 ps (``signoff sim
+bench/taps.toml taps --corner tt`` and ``taps_ramp``). A scratch deck of the seven latches on a ladder with four
+mismatch seeds gave about 3.9 mV of trip sigma against the 2 mV aimed at; ``make taps`` has not run its 20 samples a
+corner on this latch, because a sample takes about 14 min on one core. Ready follows the strobe by 1.06 ns at tt and
+1.10 ns at ss_cold against 0.6 ns, and the strobe now comes 1.34 ns after UDS at tt (1.17 ns before) because of the
+switch gates on the strobe net (``signoff sim signoff/gotsag.toml timing --corner C --at vdd=1.62``). Attempts kept
+in order: a 1 um tail (single-latch spread about 4.5 mV over six seeds), a larger regenerative pair (worse), the
+charge-cancelling copy (tens of mV under mismatch) and the sampling front end. These stay on the pending list.
 
 Loop model and the four-mode controller
 ---------------------------------------
@@ -297,16 +365,6 @@ at 0 while the raw OVS is high, then regulates VOUT at the OVS threshold, 25 mV 
 integral takes microseconds to bring the code down (light-load mean 1.423 V at tt on the schematic, same step run).
 In the model a 2 mA load at 1.98 V cycles through windows at 549.6 mV peak to peak at tt and 240.2 mV at ff_hot.
 This stays open.
-
-Flash latch offsets against the tap spacing (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The flash was sized for a correct decision from 3 mV without mismatch, and its taps are 6 mV apart. The first
-mismatch run of the flash alone (``make taps``, 20 samples at each corner) puts each latch's trip point 12 to 19 mV
-sigma about its tap, so adjacent latches often swap and every state's least width is negative at every corner. The
-3 um by 0.2 um input pair and the latch loads are far too small for a 6 mV step; they need an area several tens of
-times larger, or offset storage, or fewer and wider states. The quantizer is not changed yet, and this stays on the
-pending list.
 
 Ripple bench judged the start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -247,13 +247,131 @@ transistors, and at VIN 1.98 V, where the teaching step does not settle on eithe
 At tt and VIN 1.62 V the parameters from these decks lie within 0.1 mV and 0.01 ns of those in ``model/params``,
 which ``make params`` wrote from the same decks before the bias start-up change, and the unit current is the same.
 
+Pass units at a fixed current
+-----------------------------
+
+Each driver pulls its unit's gate to a low rail, which a replica loop in the bias block sets so that a fine finger
+with its drain at VREF carries VREF over 62 kohm of res_high_po. A coarse or dump unit is eight such 1u/0.15u fingers,
+a fine unit one. Unit and fine figures from ``signoff sim signoff/gotsag.toml unit --corner C --at vdd=V``, the
+loop and the rail's bump when the 32 dump units switch at once from ``signoff sim signoff/gotsag.toml rail --corner C
+--at vdd=V``, the extracted unit from ``signoff sim signoff/gotsag_pass_array.toml pass_array --corner C --at vdd=V``;
+schematic unless marked, VOUT held at 1.40 V. Recovery is the time for the rail to come back within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Unit (mA)
+     - Fine finger (uA)
+     - Fine ratio
+     - Unit, extracted (mA)
+     - Rail (V)
+     - Loop gain, crossover
+     - Phase margin
+     - Bump, recovery
+     - Driver delay (ns)
+   * - tt, 1.62 V
+     - 0.1783
+     - 22.29
+     - 0.125
+     - 0.1780
+     - 0.434
+     - 35.9 dB, 445 kHz
+     - 90.0 deg
+     - 12.7 mV, 215 ns
+     - 0.210
+   * - tt, 1.98 V
+     - 0.1807
+     - 22.58
+     - 0.125
+     - 0.1806
+     - 0.914
+     - 50.0 dB, 2.54 MHz
+     - 84.9 deg
+     - 15.0 mV, 62 ns
+     - 0.248
+   * - ss_cold, 1.62 V
+     - 0.1616
+     - 20.20
+     - 0.125
+     - 0.1613
+     - 0.332
+     - 36.6 dB, 386 kHz
+     - 90.0 deg
+     - 12.4 mV, 285 ns
+     - 0.249
+   * - ss_cold, 1.98 V
+     - 0.1644
+     - 20.54
+     - 0.125
+     - 0.1643
+     - 0.783
+     - 50.2 dB, 1.93 MHz
+     - 85.5 deg
+     - 13.6 mV, 89 ns
+     - 0.256
+   * - ff_hot, 1.62 V
+     - 0.2001
+     - 25.01
+     - 0.125
+     - 0.1966
+     - 0.531
+     - 34.6 dB, 499 kHz
+     - 90.2 deg
+     - 13.4 mV, 204 ns
+     - 0.185
+   * - ff_hot, 1.98 V
+     - 0.2022
+     - 25.27
+     - 0.125
+     - 0.1992
+     - 1.060
+     - 48.9 dB, 3.24 MHz
+     - 84.5 deg
+     - 14.4 mV, 47 ns
+     - 0.250
+
+The six units lie within -10.8 and +11.6 % of their mean, 0.1812 mA, against the plan's 20 %, where the inverter
+drivers gave 0.23 to 0.81 mA. The fine ratio is 0.125 at every pair by construction. At tt and VIN 1.80 V the unit
+carries 0.1802 mA (0.1801 extracted) on a 0.704 V rail. The reference follows res_high_po's corners: at tt, VIN 1.62
+V, it is 19.74, 22.46 and 26.33 uA with high, nominal and low passives (``signoff sim bench/crossings.toml unit
+--corner C``), and over all the crossings the unit stays between 0.154 and 0.214 mA with the rail at 0.227 V or more.
+The array's current with 56 units on, against VOUT (extracted, whole pass-array run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VOUT
+     - tt, 1.80 V
+     - ss_cold, 1.62 V
+     - ff_hot, 1.98 V
+   * - 0 V
+     - 20.6 mA
+     - 22.4 mA
+     - 22.1 mA
+   * - 1.0 V
+     - 13.2 mA
+     - 14.7 mA
+     - 14.3 mA
+   * - 1.4 V
+     - 10.1 mA
+     - 9.0 mA
+     - 11.2 mA
+   * - 1.5 V
+     - 8.9 mA
+     - 5.6 mA
+     - 10.3 mA
+
+The reference and the replica loop draw about 31 uA at tt.
+
 Pass array layout
 -----------------
 
-``layout/gotsag_pass_array.tcl`` (``make layout``) draws the array in Magic from the kit's device generators: an
-8 by 8 grid of 4.2 by 9.05 um tiles, each holding a pass device and its driver, with the 8 fine units in the middle
-2 by 4 slots, each pair of indices on slots mirrored about the grid's centre, a ring of dummies, metal-4 straps on
-every row and ten metal-5 stripes for VIN and VOUT. The cell is 38.4 by 90.5 um (3475 um2).
+``layout/gotsag_pass_array.tcl`` (``make layout``) draws the array in Magic from the kit's device generators: an 8 by
+8 grid of 7.6 by 8.0 um tiles, each holding an eight-finger unit (or a one-finger fine unit at the same row height, so
+at the same distance from the well edges) and its driver, the fine units in the middle, a ring of dummies of the
+same fingers, a metal-3 rail strap on every row joined by a spine in the left edge column, and straps for VIN and
+VOUT. The cell is 65.6 by 80.0 um (5248 um2).
 
 .. list-table::
    :header-rows: 1
@@ -263,11 +381,11 @@ every row and ten metal-5 stripes for VIN and VOUT. The cell is 38.4 by 90.5 um 
    * - DRC (Magic full rules, KLayout deck)
      - 0 errors
    * - LVS
-     - match, 192 devices
+     - match
    * - wiring capacitance
-     - 1176 fF
-   * - unit_current, pass_array.unit_ma (at least 0.20 mA)
-     - 0.461 mA at tt, 0.215 at ss_cold, 0.747 at ff_hot, extracted, equal to the schematic
+     - 1498 fF
+   * - unit_current, pass_array.unit_ma (0.144 to 0.216 mA)
+     - 0.1801 mA at tt, 0.1613 at ss_cold, 0.1992 at ff_hot, extracted
 
 .. image:: pass_array_layout.png
    :width: 200
@@ -275,40 +393,219 @@ every row and ten metal-5 stripes for VIN and VOUT. The cell is 38.4 by 90.5 um 
 Flash trip points
 -----------------
 
-``make taps``, 20 mismatch samples of the flash at each corner (``bench/taps.sp``): VOUT steps through 190 levels
-from 20 mV above VREF to 120 mV below it, each level strobed 20 ns after the last, and each latch's trip point is the
-middle of the two levels around its first high reading. Without mismatch every latch trips 0.65 to 0.7 mV short of
-its tap (one run at ss_cold).
+The flash latches are double-tail latches with an integrating first stage, whose inputs are sampled onto hold
+capacitors as the strobe rises. ``bench/taps.sp`` (``signoff sim bench/taps.toml taps --corner C``) holds each level
+of a 1 mV staircase from 21 to 77 mV below VREF for 1 us with no strobe, then strobes it twice 20 ns apart;
+``bench/taps_ramp.sp`` reads VOUT at the strobe on ramps of 2.5 and 15 mV/ns. Trip minus tap at tt, VIN 1.80 V,
+schematic, no mismatch, in mV (the staircase's figures are to within 0.5 mV):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Samples read
-     - Trip sigma, latches 0 to 6 (mV)
-     - Mean state width (mV)
-     - Least state width (mV)
-   * - ss_cold
-     - 18 of 20
-     - 19.0, 12.4, 14.7, 18.3, 15.9, 16.8, 15.2
-     - 0.6 to 12.9
-     - -52 to -32
-   * - tt
-     - 20 of 20
-     - 17.1, 11.8, 15.1, 18.0, 12.7, 15.1, 18.4
-     - 0.7 to 13.5
-     - -51 to -32
-   * - ff_hot
-     - 20 of 20
-     - 17.9, 12.1, 13.8, 15.5, 15.9, 14.8, 15.3
-     - 2.4 to 12.1
-     - -53 to -29
+   * - Latch
+     - Tap (mV)
+     - Staircase, after 1 us idle
+     - Staircase, 20 ns after a strobe
+     - Ramp, 2.5 mV/ns
+     - Ramp, 15 mV/ns
+   * - 0
+     - 30.96
+     - +1.5
+     - +1.5
+     - +1.13
+     - +3.53
+   * - 1
+     - 36.95
+     - +1.6
+     - +1.6
+     - +1.15
+     - +3.53
+   * - 2
+     - 42.94
+     - +1.6
+     - +1.6
+     - +1.17
+     - +3.53
+   * - 3
+     - 48.93
+     - +0.6
+     - +0.6
+     - +1.18
+     - +3.49
+   * - 4
+     - 54.92
+     - +0.6
+     - +0.6
+     - +1.20
+     - +3.42
+   * - 5
+     - 60.91
+     - +0.6
+     - +0.6
+     - +1.22
+     - +3.34
+   * - 6
+     - 66.91
+     - +0.6
+     - +0.6
+     - +1.23
+     - +3.35
 
-The taps are 6 mV apart, so with mismatch adjacent latches often swap and no state has a known width. At ss_cold
-two samples have a latch that reads high, low and high again as VOUT falls (no single trip point, counted as
-errors), and seven read some levels out of order. A strobe after a long idle trips up to 31 mV away from one 20 ns
-after the last, because the latch's tail floats between strobes (a second deck run at ss_cold). Each sample took
-about 4 min on one core.
+A strobe after a long idle now trips exactly where one 20 ns after the last does (the StrongARM latches differed by
+up to 31 mV). Kickback on a tap until ready is 0.48 mV, and the slowest ready in the staircase 1.03 ns after the
+strobe, with no bubble. On the 15 mV/ns ramp the hold node lags VOUT by about 150 ps, so the latches read 3.5 mV late.
+The input capacitance is 0.147 pF a latch between strobes, about 1.03 pF on the sense line for the seven. The tap
+capacitors are six 30 by 30 um MIM cells each (10.8 pF), three on the OVS feed.
+
+Mismatch: a scratch deck of the seven latches on a ladder (tt, seeds 1 to 4, latches 0, 3 and 6) gave about 3.9 mV
+of trip sigma against the plan's 2 mV; ``make taps``, 20 signoff samples a corner, has not run on this latch, because
+one sample takes about 14 min and a ramp run 17 min on one core. Its summary for the StrongARM latches, 12 to 19 mV
+of sigma, is in the design failures.
+
+Timing of the quantizer at VIN 1.62 V (``signoff sim signoff/gotsag.toml timing --corner C --at vdd=1.62``,
+schematic), in ns, with the StrongARM latches' figures in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - strobe after UDS
+     - 1.344 (1.170)
+     - 2.172 (1.980)
+     - 0.852
+   * - ready after the strobe
+     - 1.062 (0.568)
+     - 1.098 (0.633)
+     - 0.850
+   * - clear after qclr
+     - 0.822 (0.603)
+     - 1.031 (0.781)
+     - 0.682
+   * - error latch
+     - 0.472
+     - 0.581
+     - 0.395
+
+Detector
+--------
+
+Each comparator draws 40 uA from four nbias units at tt. Delays on a 15 mV/ns ramp past the trip, the DC trips
+below and above VREF, and each trip's offset from its tap, from ``signoff sim signoff/gotsag.toml detector --corner
+C --at vdd=V``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - UDS / OVS delay (ns)
+     - Release (ns)
+     - Trip UDS / OVS (mV)
+     - Offset UDS / OVS (mV)
+     - Comparator (uA)
+   * - tt, 1.62 V
+     - 1.068 / 1.045
+     - 1.28 / 1.22
+     - 24.30 / 23.00
+     - -0.67 / -0.69
+     - 39.2
+   * - tt, 1.98 V
+     - 1.013 / 0.993
+     - 1.26 / 1.21
+     - 23.79 / 24.62
+     - -1.18 / -1.19
+     - 41.0
+   * - ss_cold, 1.62 V
+     - 1.328 / 1.304
+     - 1.69 / 1.62
+     - 22.75 / 22.75
+     - -2.21 / -2.30
+     - 27.9
+   * - ss_cold, 1.98 V
+     - 1.232 / 1.214
+     - 1.66 / 1.60
+     - 22.62 / 24.58
+     - -2.35 / -2.41
+     - 29.2
+   * - ff_hot, 1.62 V
+     - 0.822 / 0.801
+     - 0.93 / 0.88
+     - 27.12 / 24.42
+     - +2.16 / +2.18
+     - 62.8
+   * - ff_hot, 1.98 V
+     - 0.787 / 0.769
+     - 0.90 / 0.90
+     - 26.18 / 25.99
+     - +1.22 / +1.17
+     - 65.8
+
+The delay at tt is 1.01 to 1.07 ns against the plan's 1.0 ns (was 1.77 ns), and 1.23 to 1.33 ns at ss_cold
+against 1.5 ns (was 2.3 ns); every offset lies within 2.41 mV of its tap.
+
+``make thresholds``, 200 fixed-seed mismatch samples of the threshold bench at each corner, schematic: VOUT held at
+VREF, then ramped 60 mV below and 60 mV above, and a sample counts in the window only when UDS is low at VREF and
+rises once, on the falling ramp, 0 to 50 mV below VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Min (mV)
+     - Max (mV)
+     - Outside 13 to 37 mV
+     - In the window
+   * - UDS, tt
+     - 25.31
+     - 5.29
+     - 11.53
+     - 40.14
+     - 5
+     - 200
+   * - UDS, ss_cold
+     - 24.55
+     - 6.08
+     - 8.50
+     - 43.06
+     - 11
+     - 200
+   * - UDS, ff_hot
+     - 27.19
+     - 4.76
+     - 13.84
+     - 39.05
+     - 6
+     - 200
+   * - OVS, tt
+     - 24.81
+     - 5.04
+     - 9.44
+     - 37.47
+     - 4
+     -
+   * - OVS, ss_cold
+     - 23.77
+     - 5.75
+     - 5.95
+     - 36.38
+     - 5
+     -
+   * - OVS, ff_hot
+     - 26.14
+     - 4.59
+     - 13.06
+     - 39.50
+     - 2
+     -
+
+The faster comparator's short lvt mirror raised the trip sigma from about 3 to 5 to 6 mV. With the UDS comparator's
+inputs swapped (the planted fault ``detector_uds_swapped``, three samples at ss_cold on a patched copy), UDS was high
+at VREF and rose on the rising ramp, and every sample counted out, though its trip value alone (18.0 to 31.9 mV)
+would have read in the window.
 
 Crossings
 ---------
@@ -545,62 +842,11 @@ failures).
 Noise estimate
 --------------
 
-``make noise`` (``bench/noise.sp``, .noise at tt, VIN 1.80 V, schematic pass array): four coarse units carry a
-noiseless 2 mA sink into 200 pF, VOUT 1.392 V. The output noise density is 61.9 nV/rtHz at 1 kHz and 3.4 nV/rtHz at
-1 MHz, 9.4 uV rms from 10 Hz to 100 MHz. This is an estimate: ngspice has no periodic noise analysis, so the clocked
-loop, whose limit cycle and idle ripple (the ripple rows) are far larger, is held at one code.
-
-Detector spread
----------------
-
-``make thresholds``, 200 mismatch samples at each corner, trip points below VREF (UDS) and above it (OVS). This run
-was made before the bias start-up change, which moved the running bias current by 0.2 % and was not rerun.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Detector, corner
-     - Mean (mV)
-     - Sigma (mV)
-     - Min (mV)
-     - Max (mV)
-     - Outside 13 to 37 mV
-   * - UDS, tt
-     - 26.15
-     - 2.77
-     - 19.70
-     - 36.14
-     - 0
-   * - UDS, ss_cold
-     - 27.23
-     - 3.07
-     - 19.33
-     - 38.53
-     - 1
-   * - UDS, ff_hot
-     - 25.11
-     - 2.61
-     - 18.59
-     - 34.10
-     - 0
-   * - OVS, tt
-     - 26.22
-     - 2.60
-     - 18.76
-     - 34.14
-     - 0
-   * - OVS, ss_cold
-     - 27.01
-     - 2.87
-     - 18.79
-     - 35.22
-     - 0
-   * - OVS, ff_hot
-     - 24.63
-     - 2.42
-     - 17.56
-     - 31.89
-     - 0
+``make noise`` (``bench/noise.sp``, .noise at tt, VIN 1.80 V, schematic pass array with the bias block): eleven
+coarse units carry a noiseless 2 mA sink into 200 pF. The output noise is 345 uV rms from 10 Hz to 100 MHz, 2706
+nV/rtHz at 1 kHz, against 9.4 uV rms with the units' gates on VSS, because the replica finger's flicker noise rides on
+the drivers' rail and moves every unit together. This is an estimate: ngspice has no periodic noise analysis, so the
+clocked loop, whose limit cycle and idle ripple (the ripple rows) are far larger, is held at one code.
 
 CPU time
 --------
