@@ -3,7 +3,7 @@ Gotsag datasheet
 
 Gotsag is a 1.40 V digital low-dropout regulator for an always-on domain, built on SKY130 1.8 V devices. It holds
 VOUT at VREF for loads of 0.5 to 3.5 mA from VIN of 1.62 to 1.98 V, with 200 pF of MIM capacitance on VOUT and a
-50 MHz clock. A continuous-time undershoot detector catches a droop, a flash quantizer of seven StrongARM latches
+50 MHz clock. A continuous-time undershoot detector catches a droop, a flash quantizer of seven double-tail latches
 codes its slope into one of eight states, and the controller fires the dump pass units that its table holds for
 that state, with no clock edge in the path. After each event the controller's search finds the code that the load
 needs, and the table entry of the state is moved towards the difference, so that the next step of the same slope
@@ -12,6 +12,11 @@ recovers in one shot.
 The figures below name the run that made them and whether they come from the loop model, the transistor-level
 schematic, or the schematic with the pass array extracted from its layout. A figure that misses its limit is marked
 so and stands on the pending list with its reason.
+
+The figures and curves below are those of the earlier landing's whole sign-off run, made with inverter drivers
+that pulled the pass gates to VSS, StrongARM flash latches and the clamped comparator. The present blocks' figures
+are in the Results document; the datasheet is regenerated from a whole run once the controller is redesigned for
+the fixed-current units.
 
 Blocks
 ------

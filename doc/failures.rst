@@ -106,6 +106,17 @@ at tt:
 The 0.07 ns left costs about 1 mV of droop at 15 mV/ns, so the kept design trades it for the current budget, and
 ``detector_delay`` stays on the pending list with its figure.
 
+Trip spread of the faster comparator (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror must be lvt for the pair's headroom at ss_cold, and the kit's lvt PMOS mismatch constant is 10.9 mV um
+against 5.9 for the regular device, so the short 2u/0.35u mirror that made the comparator fast raised the UDS trip
+sigma from about 3 mV to 4.8 to 6.1 mV (``make thresholds``, 200 samples a corner), and 5 to 11 samples a corner now
+fall outside the plan's 13 to 37 mV aim, though all 200 stay within the row's 0 to 50 mV. Pair sizes tried at tt,
+VIN 1.62 V, against the sigma at ss_cold (40 samples each of a scratch deck, except the kept size): 5.1u/0.3u gave
+0.98 ns and 8.6 mV, 8u/0.35u (kept) 1.07 ns and 6.1 mV (200 samples), 12u/0.35u 1.17 ns and 4.9 mV. A longer mirror
+cost 0.25 ns. ``threshold_spread`` stays on the pending list with these figures.
+
 Flash quantizer
 ---------------
 

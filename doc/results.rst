@@ -610,7 +610,9 @@ would have read in the window.
 Crossings
 ---------
 
-``make crossings``, schematic, one run of each block's shortest bench at each crossing. Every bias start-up meets
+This run was made on the earlier blocks (inverter drivers to VSS, StrongARM latches, the clamped comparator) and
+has not been repeated on the present ones. ``make crossings``, schematic, one run of each block's shortest bench at
+each crossing. Every bias start-up meets
 its row; no detector trips at VREF.
 
 .. list-table::
@@ -703,10 +705,12 @@ The reset test's own fault, the registered dump left out of the reset (``ctrl_du
 Loop model
 ----------
 
-``make model``, with ``model/params`` from block runs of the schematic. Figures at VIN 1.62 and 1.98 V; the last
-row is the model at tt, VIN 1.80 V, the VIN of the tt ripple and learning rows. The ripple sequence runs 3 us and
-judges the last microsecond, as the bench does. The record is 48 load events at random times with a fixed seed;
-its figures are the worst droop of an event whose state was trained and the worst error 300 ns after an event.
+``make model``, with ``model/params`` from block runs of the schematic with the fixed-current units, the double-tail
+flash and the faster detector (``make params``), and a fine unit at the fine finger's measured current. Figures at
+VIN 1.62 and 1.98 V; the last row is the model at tt, VIN 1.80 V, the VIN of the tt ripple and learning rows. The
+ripple sequence runs 3 us and judges the last microsecond, as the bench does. The record is 48 load events at random
+times with a fixed seed; its figures are the worst droop of an event whose state was trained and the worst error
+300 ns after an event.
 
 .. list-table::
    :header-rows: 1
@@ -719,70 +723,66 @@ its figures are the worst droop of an event whose state was trained and the wors
      - ripple at 2 mA (mV)
      - record droop / error (mV)
    * - tt, 1.62 V
-     - 117.5
-     - 49.6
-     - 4.0
-     - 0.209
-     - 4.4
-     - 187 / 210
-   * - tt, 1.98 V
-     - 799.8
-     - none
-     - 53.2
-     - 1.229
-     - 552.6
-     - 417 / 298
-   * - ss_cold, 1.62 V
-     - 144.0
-     - 43.6
-     - 3.5
-     - 0.161
+     - 133.8
+     - 230.4
+     - 12.7
+     - 0.098
      - 3.1
-     - 166 / 168
+     - 226 / 54
+   * - tt, 1.98 V
+     - 388.9
+     - none
+     - 120.4
+     - 0.329
+     - 355.5
+     - 534 / 477
+   * - ss_cold, 1.62 V
+     - 139.4
+     - 228.5
+     - 13.4
+     - 0.128
+     - 1.4
+     - 409 / 134
    * - ss_cold, 1.98 V
-     - 500.8
+     - 1157
      - none
-     - 173.9
-     - 0.429
-     - 233.6
-     - 547 / 364
+     - 851.3
+     - 0.380
+     - 370.8
+     - 359 / 544
    * - ff_hot, 1.62 V
-     - 129.0
-     - 32.3
-     - 23.2
-     - 1.186
-     - 4.9
-     - 212 / 133
+     - 111.6
+     - 112.2
+     - 3.4
+     - 0.149
+     - 1.8
+     - 221 / 51
    * - ff_hot, 1.98 V
-     - 119.2
+     - 351.1
      - none
-     - 71.1
-     - 0.365
-     - 12.8
-     - 501 / 345
+     - 81.3
+     - 0.273
+     - 304.6
+     - 514 / 413
    * - tt, 1.80 V
      -
      -
      -
-     - 0.223
-     - 7.7
+     - 0.196
+     - 239.9
      -
 
-The ripple rows' own corners (tt at 1.80 V, ss_cold at 1.62 V, ff_hot at 1.98 V) give 7.7, 3.1 and 12.8 mV with 2 fine
-LSBs of code cycle. With the unit current scaled by 0.94, 1.0, 1.04, 1.08 and 1.10 and with either detector trip
-moved by 3 mV or the detector and strobe delays by 30 %, 27 of 30 such ripple runs stayed within 30 mV; tt with the
-OVS trip 3 mV closer (265 mV), tt with 10 % more unit current (61 mV) and ff_hot with 30 % more delay (149 mV) did
-not (model runs made while designing, not a make target).
-
-Against the schematic: the step at VIN 1.62 V agrees within 5 mV of droop at tt (117.5 against 113.0 mV). The
-ripple at tt, 1.80 V, does not: the model settles at 7.7 mV and the schematic cycles at 84.1 mV, because the
-schematic's flash reads an idle droop as state 1 (see the design failures). At VIN 1.98 V both miss, by different
-figures, and ss_cold at 1.98 V meets the function row on the schematic (5.2 mV) while the model misses it (173.9 mV).
+With units at a fixed 0.18 mA the four-mode controller regulates at VIN 1.62 V (ripple 1.4 to 3.1 mV, 2 to 3 fine
+LSBs of code cycle) but not at 1.98 V, where the 2 mA ripple is 305 to 371 mV with 109 to 134 LSBs of cycle and at tt,
+VIN 1.80 V, 240 mV with 116. Its rules were tuned to units whose current grew 2.8 times from VIN 1.62 to 1.98 V; at
+1.98 V a fixed-current unit still works near saturation and returns little of a droop's charge on its own, which the
+controller's redesign must take on. Settling at VIN 1.62 V is 112 to 230 ns on the model against 38 to 131 ns on the
+schematic where it settles.
 
 Learning record
 ---------------
 
-``make records``: 500 steps up from the 0.5 mA light load to a level between 1.0 and 3.5 mA and back, each level
+This record was made with the earlier blocks' parameters and has not been repeated. ``make records``: 500 steps up from the 0.5 mA light load to a level between 1.0 and 3.5 mA and back, each level
 held 1.4 to 1.6 us, each edge at a random phase of the clock, on the loop model from an empty table. The table does
 not converge to the steps that each state reads; the figures and the cause are in the design failures (Learning
 record), and ``doc/learning_record.png`` shows the droop against the step number.

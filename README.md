@@ -5,7 +5,9 @@ Gotsag is a 1.40 V digital LDO hard IP for the always-on domain of a wearable bi
 capacitance on VOUT and a 50 MHz clock. A continuous-time undershoot detector catches a droop, a 3-bit flash
 quantizer codes its slope, and a learned table fires that many dump pass units at once. The path from the detector
 to the pass gates has no clock edge in it. After each event the controller measures the correction that its search
-still had to make and adds it to the table entry, so the next event of the same slope recovers in one shot.
+still had to make and adds it to the table entry, so the next event of the same slope recovers in one shot. The
+pass units' drivers pull their gates to a low rail that a replica loop in the bias block sets, so every unit carries
+about 0.18 mA at VOUT 1.40 V at every corner and VIN, and a fine unit is one of a coarse unit's eight fingers.
 
 ```
             VREF ──┬───────────────────────────────────────────────┐
@@ -15,10 +17,11 @@ still had to make and adds it to the table entry, so the next event of the same 
    │ (beta    │    │  OVS feed (+25 mV)     │ UDS, OVS     ├──┐     │
    │ multiplier)   └────────────┬───────────┤ comparators  │  │     │
    └──────────┘                 │           └──────────────┘  │     │
-                         ┌──────┴───────────┐   strobe 1.0 ns │     │
+                         ┌──────┴───────────┐   strobe 1.3 ns │     │
                          │ quantizer        │◄────────────────┘     │
-                         │ 7 StrongARM,     │ q[6:0], ready         │
-                         │ ready, err latch ├───────────┐           │
+                         │ 7 double-tail    │ q[6:0], ready         │
+                         │ latches, ready,  ├───────────┐           │
+                         │ err latch        │           │           │
                          └──────────────────┘           ▼           │
                                               ┌──────────────────┐  │
                       clk ───────────────────►│ controller (RTL) │  │
@@ -28,7 +31,7 @@ still had to make and adds it to the table entry, so the next event of the same 
                                  dump[31:0] coarse[23:0] fine[7:0]   │
                                               ┌───────▼──────────┐  │
                       VIN ───────────────────►│ pass array       ├──┴── VOUT ── 200 pF
-                                              │ 64 pfet units    │
+                                              │ 64 units, 0.18 mA│
                                               └──────────────────┘
 ```
 
