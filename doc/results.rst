@@ -457,6 +457,11 @@ strobe, with no bubble. On the 15 mV/ns ramp the hold node lags VOUT by about 15
 The input capacitance is 0.147 pF a latch between strobes, about 1.03 pF on the sense line for the seven. The tap
 capacitors are six 30 by 30 um MIM cells each (10.8 pF), three on the OVS feed.
 
+The same staircase at the other corners (``signoff sim bench/taps.toml taps --corner ss_cold,ff_hot``, schematic, no
+mismatch) puts every latch 0.5 to 0.6 mV past its tap at ss_cold and 1.5 to 1.6 mV past at ff_hot, with equal trips
+after an idle and 20 ns after a strobe, kickback 0.35 and 0.71 mV, no bubble, and the slowest ready 1.70 ns after
+the strobe at ss_cold and 0.67 ns at ff_hot. The ramps were run at tt only.
+
 Mismatch: a scratch deck of the seven latches on a ladder (tt, seeds 1 to 4, latches 0, 3 and 6) gave about 3.9 mV
 of trip sigma against the plan's 2 mV; ``make taps``, 20 signoff samples a corner, has not run on this latch, because
 one sample takes about 14 min and a ramp run 17 min on one core. Its summary for the StrongARM latches, 12 to 19 mV
