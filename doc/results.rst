@@ -3,11 +3,13 @@ Results
 
 The figures come from these runs, and each table names its own:
 
-* the whole sign-off run of ``.ci/run`` on a clean clone of the commit "Pending and design failures follow the
-  controller's reset test and flow", on the transistor-level schematic with estimated wire loads, the pass array
-  extracted from its layout (capacitance only), and the controller's RTL in the loop through ngspice's d_cosim. The
-  step bench there also runs the threshold, unit and timing decks at its corner and VIN, and the loop model on the
-  same step with the parameters they give;
+* the whole sign-off run of ``.ci/run`` on a clean clone of the commit "Pending: rows and parts after the
+  fixed-current units, the double-tail flash and the faster detector", on the transistor-level schematic with
+  estimated wire loads, the pass array extracted from its layout (capacitance only), and the controller's RTL in the
+  loop through ngspice's d_cosim. The step bench there also runs the threshold, unit and timing decks at its corner
+  and VIN, and the loop model on the same step with the parameters they give;
+* block runs of the pass unit, the rail, the flash and the detector at each corner and VIN (``signoff sim``, each
+  table names its command);
 * the pass array's own configuration, ``signoff run signoff/gotsag_pass_array.toml`` (DRC, LVS, extraction and its
   unit current row);
 * the loop model, ``make model``: the same RTL with a real-number plant whose parameters come from block runs of the
@@ -23,8 +25,12 @@ from the printed tables of the other runs.
 Rows
 ----
 
-Whole sign-off run as above, schematic with the extracted pass array. VIN is the corner's own (1.80 V at tt, 1.62 V
-at ss_cold, 1.98 V at ff_hot) unless a row names it.
+Whole sign-off run of ``.ci/run`` on a clean clone, schematic with the extracted pass array, the fixed-current
+units, the double-tail flash and the faster detector, with the four-mode controller of the earlier landings in the
+loop. VIN is the corner's own (1.80 V at tt, 1.62 V at ss_cold, 1.98 V at ff_hot) unless a row names it. "No value"
+means the bench gave none: at ss_cold, VIN 1.62 V, VOUT had not settled by the end of the bench, and at ss_cold and
+ff_hot, VIN 1.98 V, the step bench stopped with an error because no strobe followed the measured step within 100 ns
+(VOUT stood near 1.1 V at the light load, so UDS was already high).
 
 .. list-table::
    :header-rows: 1
@@ -37,81 +43,81 @@ at ss_cold, 1.98 V at ff_hot) unless a row names it.
      - Status
    * - function_typical, step.vout_error_mv, VIN 1.62 / 1.98 V
      - 25 mV
-     - 8.4 / 120.5
+     - 1.8 / 222.2
      -
      -
      - missed at 1.98 V
    * - function, step.vout_error_mv, VIN 1.62 / 1.98 V
      - 25 mV
-     - 8.4 / 120.5
-     - 9.1 / 5.2
-     - 16.9 / 151.4
-     - missed at tt and ff_hot, 1.98 V
+     - 1.8 / 222.2
+     - 51.4 / no value
+     - 5.0 / no value
+     - missed
    * - droop, step.droop_mv, VIN 1.62 V
      - 150 mV
-     - 113.0
-     - 120.5
-     - 134.2
-     - met
+     - 126.3
+     - 205.7
+     - 119.9
+     - missed at ss_cold
    * - settling, step.settle_ns, VIN 1.62 V
      - 150 ns
-     - 30.3
-     - 49.4
-     - 33.5
-     - met
+     - 131.6
+     - no value
+     - 38.2
+     - missed at ss_cold
    * - droop_stretch, VIN 1.62 V
      - 100 mV
-     - 113.0
-     - 120.5
-     - 134.2
+     - 126.3
+     - 205.7
+     - 119.9
      - stretch, missed
    * - settling_stretch, VIN 1.62 V
      - 50 ns
-     - 30.3
-     - 49.4
-     - 33.5
-     - stretch, met
+     - 131.6
+     - no value
+     - 38.2
+     - stretch, missed
    * - learning, learn.droop_ratio
      - 0.6
-     - 0.273
+     - 0.387
      -
      -
      - met
    * - ripple, ripple.ripple_mv
      - 30 mV
-     - 84.1
-     - 5.0
-     - 18.8
-     - missed at tt
+     - 272.3
+     - 2.7
+     - 311.6
+     - missed at tt and ff_hot
    * - loop_stability, ripple.cycle_lsb
      - 4 LSB
-     - 11
-     - 2
-     - 2
-     - missed at tt
+     - 117
+     - 3
+     - 111
+     - missed at tt and ff_hot
    * - uds_threshold, threshold.uds_in_window, 200 samples
      - 0.99
      -
-     - 1.00
+     - 0.995
      -
      - met
    * - iq, iq.iq_ua
      - 200 uA
-     - 120.2
+     - 146.7
      -
      -
      - met
    * - bias_startup, startup.start_us
      - 15 us
-     - 7.21
-     - 8.88
-     - 5.78
+     - 7.52
+     - 9.36
+     - 6.01
      - met
    * - model_agreement, step.model_error_mv, VIN 1.62 V
      - 15 mV
-     - 4.5
-     - (23.5)
-     - (5.1)
+     - 7.4
+     - (66.3)
+     - (8.3)
      - met (the row holds at tt)
    * - logic_bench, logic.failures
      - 0
@@ -127,10 +133,7 @@ at ss_cold, 1.98 V at ff_hot) unless a row names it.
      - met
 
 The step bench prints model_error_mv at every corner and VIN; the row holds it at tt, VIN 1.62 V, and the figures in
-parentheses are printed only. The three flow rows are in the controller's section below. The pass array is the only
-block with a layout so far. The same step at VIN 1.62 V with the schematic array (``signoff sim signoff/gotsag.toml
-step --schematic --at vdd=1.62``, an earlier run) drooped 115.6, 120.1 and 133.5 mV at tt, ss_cold and ff_hot,
-against 113.0, 120.5 and 134.2 mV with the extracted array.
+parentheses are printed only. The three flow rows are in the controller's section below.
 
 Load step in detail
 -------------------
@@ -151,57 +154,47 @@ the nearest tap.
      - dropouts
      - sampled droop, state, tap distance
    * - tt, 1.62 V
-     - 1.392 V
-     - 1.399 V
-     - 83.3 mV
-     - 12
+     - 1.402 V
+     - 1.402 V
+     - 103.1 mV
+     - 15
      - 0
-     - 67.8 mV, 7, 0.95 mV
+     - 61.4 mV, 6, 0.55 mV
    * - tt, 1.98 V
-     - 1.422 V
-     - 1.520 V
-     - 91.4 mV
+     - 1.394 V
+     - 1.178 V
+     - 40.3 mV
+     - 9
      - 0
-     - 0
-     - 66.4 mV, 6, 0.48 mV
+     - 55.9 mV, 5, 1.51 mV
    * - ss_cold, 1.62 V
-     - 1.391 V
-     - 1.400 V
-     - 64.8 mV
+     - 1.413 V
+     - 1.349 V
+     - 7.9 mV
      - 13
      - 0
-     - 79.8 mV, 7, 13.0 mV
-   * - ss_cold, 1.98 V
-     - 1.395 V
-     - 1.396 V
-     - 21.5 mV
-     - 5
-     - 0
-     - 75.6 mV, 7, 8.5 mV
+     - 67.4 mV, 7, 0.95 mV
    * - ff_hot, 1.62 V
-     - 1.417 V
-     - 1.400 V
-     - 163.0 mV
-     - 10
+     - 1.399 V
+     - 1.405 V
+     - 120.5 mV
+     - 16
      - 0
-     - 59.9 mV, 5, 0.93 mV
-   * - ff_hot, 1.98 V
-     - 1.551 V
-     - 1.373 V
-     - 338.6 mV
-     - 4
-     - 0
-     - 66.1 mV, 6, 0.79 mV
+     - 52.9 mV, 4, 1.38 mV
 
-At VIN 1.62 V the learned dump fires at every corner, the hand-over to the main code settles within 50 ns and no
-dump unit is lost. At tt and ff_hot the measured step samples within 1 mV of a tap, so it may read the next state;
-ss_cold saturates the flash at state 7. At VIN 1.98 V the measured step fires the learned dump at ss_cold and
-settles, at ff_hot the light load stands 151 mV high after the release, and at tt the step reads state 6 where the
-teaching step trained state 5 and fires nothing.
+The learned dump fires on the measured step at every run that strobes, and no dump unit is lost at the hand-over. At
+tt and ff_hot, VIN 1.62 V, the main code takes the load over and settles in 132 and 38 ns. At ss_cold the 13-unit
+dump falls after about 80 ns while the main code climbs one unit a clock from three coarse units, so VOUT droops
+206 mV and has not settled by the end. At VIN 1.98 V the controller does not regulate the fixed-current units: at tt
+the teaching step pulls VOUT down to 0.43 V and the measured step's main code is still climbing at the end of the
+bench, and at ss_cold and ff_hot VOUT sinks to about 1.1 V at the light load before the measured step. The
+controller, designed for units whose current grew 2.8 times from VIN 1.62 to 1.98 V, is redesigned on the model's
+battery next.
 
-In the learn bench the eight droops were 1067, 592, 442, 420, 300, 281, 352 and 291 mV, with 3 table writes, and
-the worst overshoot on a release was 371 mV. The bias draws 29.3 uA at tt, 23.9 uA at ss_cold and 38.1 uA at
-ff_hot in the start-up bench.
+In the learn bench the eight droops were 1194, 636, 796, 513, 389, 1450, 503 and 462 mV, with 4 table writes, and the
+worst overshoot on a release was 368 mV. The 2 mA ripple at tt and ff_hot cycles through windows and releases, 272
+and 312 mV peak to peak with 117 and 111 LSBs of code; at ss_cold it holds 2.7 mV and 3 LSBs. The bias draws 60.6 uA
+at tt, 49.8 uA at ss_cold and 77.9 uA at ff_hot in the start-up bench, the replica loop included.
 
 Loop model beside the transistors
 ---------------------------------
@@ -218,34 +211,25 @@ empty table.
      - Model droop (mV)
      - model_error_mv
    * - tt, 1.62 V
-     - 113.0
-     - 117.5
-     - 4.5
+     - 126.3
+     - 133.8
+     - 7.4
    * - tt, 1.98 V
-     - 1092.7
-     - 799.8
-     - 292.8
+     - 528.5
+     - 388.9
+     - 139.6
    * - ss_cold, 1.62 V
-     - 120.5
-     - 144.0
-     - 23.5
-   * - ss_cold, 1.98 V
-     - 116.5
-     - 138.3
-     - 21.8
+     - 205.7
+     - 139.4
+     - 66.3
    * - ff_hot, 1.62 V
-     - 134.2
-     - 129.0
-     - 5.1
-   * - ff_hot, 1.98 V
-     - 262.6
-     - 119.2
-     - 143.4
+     - 119.9
+     - 111.6
+     - 8.3
 
-The model_agreement row, at tt and VIN 1.62 V, is met. At ss_cold the model droops 22 to 24 mV more than the
-transistors, and at VIN 1.98 V, where the teaching step does not settle on either, the two part by up to 293 mV.
-At tt and VIN 1.62 V the parameters from these decks lie within 0.1 mV and 0.01 ns of those in ``model/params``,
-which ``make params`` wrote from the same decks before the bias start-up change, and the unit current is the same.
+The model_agreement row, at tt and VIN 1.62 V, is met. At ss_cold the model's hand-over keeps the load where the
+transistors' dump falls early, and at VIN 1.98 V, where the teaching step does not settle on either, the two part by
+140 mV. The runs at ss_cold and ff_hot, VIN 1.98 V, stopped before the model ran (no strobe on the measured step).
 
 Pass units at a fixed current
 -----------------------------

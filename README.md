@@ -39,40 +39,41 @@ about 0.18 mA at VOUT 1.40 V at every corner and VIN, and a fine unit is one of 
 
 The figures below come from the whole sign-off run of `.ci/run` on a clean clone, recorded in the Results document
 (`doc/results.rst`), on the transistor-level schematic with estimated wire loads, the pass array extracted from its
-layout, and the controller's RTL in the loop through ngspice's d_cosim. The pass array is the only block drawn so far.
-Figures that miss their limit stand on the pending list, `signoff/pending`, with their reason. The datasheet
-(`doc/datasheet.rst`) gathers them with the curves.
+layout, and the controller's RTL in the loop through ngspice's d_cosim, unless the last column names another run. The
+pass array is the only block drawn so far. Figures that miss their limit stand on the pending list,
+`signoff/pending`, with their reason. The datasheet (`doc/datasheet.rst`) still gives the earlier landing's figures.
 
 | Figure | Limit | Value | Run, corner, netlist |
 |---|---|---|---|
-| step.vout_error_mv | 25 mV | 8.4 mV at VIN 1.62 V, 120.5 mV at 1.98 V (missed at 1.98 V) | step, tt, schematic with extracted array |
-| step.vout_error_mv | 25 mV | 16.9 mV worst at VIN 1.62 V; 151.4 mV at ff_hot and 120.5 mV at tt, 1.98 V (missed), 5.2 mV at ss_cold, 1.98 V | step, every corner, schematic with extracted array |
-| step.droop_mv | 150 mV | 113.0 mV; 134.2 mV worst, at ff_hot | step, VIN 1.62 V, schematic with extracted array |
-| step.settle_ns | 150 ns | 30.3 ns; 49.4 ns worst, at ss_cold | step, VIN 1.62 V, schematic with extracted array |
-| step.model_error_mv | 15 mV | 4.5 mV (model 117.5 against 113.0 mV) | step, tt, VIN 1.62 V, model beside schematic with extracted array |
-| learn.droop_ratio | 0.6 | 0.273, 3 table writes | learn, tt, schematic with extracted array |
-| ripple.ripple_mv | 30 mV | 84.1 mV (missed); 5.0 mV at ss_cold, 18.8 mV at ff_hot | ripple, tt, schematic with extracted array |
-| ripple.cycle_lsb | 4 LSB | 11 LSB (missed); 2 at ss_cold and at ff_hot | ripple, tt, schematic with extracted array |
-| threshold.uds_in_window | 0.99 | 1.00 of 200 samples | threshold, ss_cold, schematic with mismatch |
-| iq.iq_ua | 200 uA | 120.2 uA | iq, tt, schematic with extracted array |
-| startup.start_us | 15 us | 7.21 us; 8.88 us at ss_cold | startup, tt, schematic |
+| step.vout_error_mv | 25 mV | 1.8 mV at VIN 1.62 V, 222.2 mV at 1.98 V (missed at 1.98 V) | step, tt, schematic with extracted array |
+| step.vout_error_mv | 25 mV | 5.0 mV at ff_hot, 51.4 mV at ss_cold, VIN 1.62 V (missed); no value at ss_cold and ff_hot, 1.98 V (missed) | step, every corner, schematic with extracted array |
+| step.droop_mv | 150 mV | 126.3 mV at tt, 119.9 mV at ff_hot, 205.7 mV at ss_cold (missed) | step, VIN 1.62 V, schematic with extracted array |
+| step.settle_ns | 150 ns | 131.6 ns at tt, 38.2 ns at ff_hot, not settled at ss_cold (missed) | step, VIN 1.62 V, schematic with extracted array |
+| step.model_error_mv | 15 mV | 7.4 mV (model 133.8 against 126.3 mV) | step, tt, VIN 1.62 V, model beside schematic with extracted array |
+| learn.droop_ratio | 0.6 | 0.387, 4 table writes | learn, tt, schematic with extracted array |
+| ripple.ripple_mv | 30 mV | 272.3 mV at tt and 311.6 mV at ff_hot (missed); 2.7 mV at ss_cold | ripple, every corner, schematic with extracted array |
+| ripple.cycle_lsb | 4 LSB | 117 and 111 LSB at tt and ff_hot (missed); 3 at ss_cold | ripple, every corner, schematic with extracted array |
+| threshold.uds_in_window | 0.99 | 0.995 of 200 samples | threshold, ss_cold, schematic with mismatch |
+| iq.iq_ua | 200 uA | 146.7 uA | iq, tt, schematic with extracted array |
+| startup.start_us | 15 us | 7.52 us; 9.36 us at ss_cold | startup, every corner, schematic |
 | logic.failures | 0 | 0 (four listed misses) | logic bench, controller RTL with the model's plant |
 | reset.unknown_outputs | 0 | 0 | reset test, controller RTL in Icarus |
-| flow.setup_slack_ns | 0 ns | -16.1 ns at the slow corner (missed), 1.0 ns at the fast | flow, routed controller |
-| flow.hold_slack_ns | 0 ns | 0.105 ns | flow, routed controller |
-| flow.violations | 0 | 0 | flow, routed controller |
-| pass_array.unit_ma | at least 0.20 mA | 0.461 mA; 0.215 mA at ss_cold | pass array configuration, tt, extracted |
-| learn.droop_ratio | 0.6 | 0.223 | loop model, tt, VIN 1.80 V |
-| ripple.ripple_mv | 30 mV | 7.7 mV at tt, 3.1 mV at ss_cold, 12.8 mV at ff_hot | loop model, the rows' corners |
+| flow.setup_slack_ns | 0 ns | -16.1 ns at the slow corner (missed) | flow, routed controller, earlier landing's run |
+| flow.hold_slack_ns | 0 ns | 0.105 ns | flow, routed controller, earlier landing's run |
+| flow.violations | 0 | 0 | flow, routed controller, earlier landing's run |
+| pass_array.unit_ma | 0.144 to 0.216 mA | 0.180 mA at tt, 0.161 at ss_cold, 0.199 at ff_hot | pass array configuration, extracted |
+| unit current spread | 20 % | 0.1616 to 0.2022 mA, -10.8 to +11.6 % of the mean over three corners and both VIN ends | unit bench, schematic |
+| detector delay | 1.0 ns at tt, 1.5 ns at ss_cold | 1.01 to 1.07 ns at tt (missed), 1.23 to 1.33 ns at ss_cold | detector bench, schematic |
+| ripple.ripple_mv | 30 mV | 239.9 mV at tt, 1.80 V; 1.4 to 3.1 mV at VIN 1.62 V | loop model |
 
-At VIN 1.62 V the regulator meets its load-step rows at every corner: the learned dump fires on the measured step,
-no dump unit is lost at the hand-over, and the main code settles within 50 ns. At VIN 1.98 V the first step from an
-empty table does not settle, and the measured step meets the function row only at ss_cold. The 2 mA ripple is met at
-ss_cold and ff_hot; at tt an idle droop read as a load step keeps a 200 ns cycle going. The controller's reward path
-is too long for 50 MHz at the slow corner, and its event path takes 6.9 ns against 3.0. The loop model's learning
-record does not converge, so the per-corner preload is not built and the benches teach themselves. The Results
-document holds every corner, the step's detail, the model beside the transistors, the pass array, the crossings,
-the model's table, the controller's benches and flow, the detector's spread and the CPU times.
+The pass units now carry a fixed 0.18 mA each, the flash latches are double-tail latches with sampled inputs, and the
+detector answers in about 1 ns. The four-mode controller in the loop was designed for the earlier units, whose
+current grew 2.8 times from VIN 1.62 to 1.98 V. With the fixed-current units it regulates at VIN 1.62 V at tt and
+ff_hot, but at ss_cold its hand-over lets the dump fall before the main code has climbed, and above VIN 1.62 V its
+windows and releases cycle, so the load-step rows miss at ss_cold and the function, ripple and loop-stability rows
+above VIN 1.62 V. The controller is redesigned on the loop model's battery for these units next. The Results
+document holds every corner, the step's detail, the model beside the transistors, the pass units and rail, the flash,
+the detector and its spread, the pass array's layout and the CPU times.
 
 ## Use
 
