@@ -840,7 +840,7 @@ clocked loop, whose limit cycle and idle ripple (the ripple rows) are far larger
 CPU time
 --------
 
-Wall times in the whole sign-off run of ``.ci/run`` on a clean clone, with up to six simulations and the flow sharing
+Wall times in the whole sign-off run of ``.ci/run`` on a clean clone, with up to eight simulations and the flow sharing
 eight cores, so each is above its time on an idle core. They are the times from a run folder's first file to its
 last.
 
@@ -852,28 +852,25 @@ last.
      - Measured
    * - step (each corner and VIN), with its block decks and the loop model
      - 4 min
-     - 6.6 to 7.2 min
+     - 18.2 to 19.8 min
    * - learn
      - 8 min
-     - 9.3 min
+     - 24.0 min
    * - ripple (each corner), 3 us
      - 3 min
-     - 5.8 to 8.1 min
+     - 16.6 to 19.5 min
    * - iq
      - 2 min
-     - 2.9 min
+     - 8.4 min
    * - startup (each corner)
      - 1 min
-     - 0.1 to 0.2 min
+     - 0.3 to 0.4 min
+   * - threshold (each of 200 samples)
+     - 10 s
+     - 9 s
    * - logic, reset and flow
-     - 10 min
-     - 0.9, 0.0 and 36.0 min (flow on two cores)
-   * - spec check of the whole run
-     - 30 min for CI
-     - 45.6 min
-   * - planted faults of the regulator's configuration
-     -
-     - 4.9 min
-   * - ``.ci/run`` in all
-     - 30 min
-     - 51.2 min
+     - 15 min
+     - 1.2, 0.0 and 56 min (flow on two cores)
+
+Every whole-circuit deck spends about 50 s expanding the 512 fingers of the extracted pass array before it
+simulates, and the double-tail flash needs finer steps at each strobe. The CPU budget is on the pending list.
