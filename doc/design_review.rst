@@ -320,8 +320,9 @@ redesign on the model's battery, and their covers stand on the pending list unti
      - high
      - Double-tail latches with a dynamic integrating preamplifier of at least 10 um2 a side, every internal node
        reset between strobes.
-     - ``make taps`` (after an idle and 20 ns after a strobe, 20 samples a corner); ``taps`` bench; the step's
-       ``tap_distance_mv``
+     - ``taps`` and ``taps_ramp`` benches in ``bench/taps.toml`` (after an idle and 20 ns after a strobe, run at
+       three corners without mismatch); ``make taps`` with 20 samples a corner, not yet run on this latch (pending,
+       ``quantizer_mismatch``); the step's ``tap_distance_mv``
    * - 29
      - The detector answered 1.77 ns past its trip at tt and 2.3 ns at ss_cold, so the ss_cold droop budget added up to
        151 mV.

@@ -58,9 +58,9 @@ pass array is the only block drawn so far. Figures that miss their limit stand o
 | startup.start_us | 15 us | 7.52 us; 9.36 us at ss_cold | startup, every corner, schematic |
 | logic.failures | 0 | 0 (four listed misses) | logic bench, controller RTL with the model's plant |
 | reset.unknown_outputs | 0 | 0 | reset test, controller RTL in Icarus |
-| flow.setup_slack_ns | 0 ns | -16.1 ns at the slow corner (missed) | flow, routed controller, earlier landing's run |
-| flow.hold_slack_ns | 0 ns | 0.105 ns | flow, routed controller, earlier landing's run |
-| flow.violations | 0 | 0 | flow, routed controller, earlier landing's run |
+| flow.setup_slack_ns | 0 ns | -16.1 ns at the slow corner (missed), 0.98 ns at the fast | flow, routed controller |
+| flow.hold_slack_ns | 0 ns | 0.105 ns | flow, routed controller |
+| flow.violations | 0 | 0 | flow, routed controller |
 | pass_array.unit_ma | 0.144 to 0.216 mA | 0.180 mA at tt, 0.161 at ss_cold, 0.199 at ff_hot | pass array configuration, extracted |
 | unit current spread | 20 % | 0.1616 to 0.2022 mA, -10.8 to +11.6 % of the mean over three corners and both VIN ends | unit bench, schematic |
 | detector delay | 1.0 ns at tt, 1.5 ns at ss_cold | 1.01 to 1.07 ns at tt (missed), 1.23 to 1.33 ns at ss_cold | detector bench, schematic |
