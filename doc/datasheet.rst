@@ -160,7 +160,7 @@ it. The step figures are taken after the bench has taught its table with one ste
      - schematic
    * - Quiescent current at no load
      - 200 uA
-     - 120.2
+     - 120.2, analog blocks alone (missed with the controller counted)
      -
      -
      - schematic, extracted array
@@ -273,5 +273,5 @@ These stand on the pending list with their figures:
 * The loop model's learning record does not converge, so no per-corner preload is compiled yet and the transistor
   benches teach themselves.
 * The routed controller misses setup timing, its event path misses 3.0 ns, and at the assumed activity it draws far
-  more than the plan's budget (see the Results document).
+  more than the plan's budget, so the quiescent current row is missed (see the Results document).
 * Only the pass array is drawn.

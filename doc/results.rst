@@ -58,13 +58,14 @@ ff_hot, VIN 1.98 V, the step bench stopped with an error because no strobe follo
      - 126.3
      - 205.7
      - 119.9
-     - missed at ss_cold
+     - missed at ss_cold; also fails at ss, 85 C, VIN 1.62 V with the routed controller's event-path delay
    * - settling, step.settle_ns, VIN 1.62 V
      - 150 ns
      - 131.6
      - no value
      - 38.2
-     - missed at ss_cold
+     - missed at ss_cold; met at tt with the controller given 3.0 ns; with a slower event path, as the routed
+       controller's, the step fails 150 ns at some phases of the clock (honest_delays)
    * - droop_stretch, VIN 1.62 V
      - 100 mV
      - 126.3
@@ -103,10 +104,10 @@ ff_hot, VIN 1.98 V, the step bench stopped with an error because no strobe follo
      - met
    * - iq, iq.iq_ua
      - 200 uA
-     - 146.7
+     - 146.7 (analog blocks alone)
      -
      -
-     - met
+     - missed with the controller counted
    * - bias_startup, startup.start_us
      - 15 us
      - 7.52

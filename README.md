@@ -47,14 +47,14 @@ pass array is the only block drawn so far. Figures that miss their limit stand o
 |---|---|---|---|
 | step.vout_error_mv | 25 mV | 1.8 mV at VIN 1.62 V, 222.2 mV at 1.98 V (missed at 1.98 V) | step, tt, schematic with extracted array |
 | step.vout_error_mv | 25 mV | 5.0 mV at ff_hot, 51.4 mV at ss_cold, VIN 1.62 V (missed); no value at ss_cold and ff_hot, 1.98 V (missed) | step, every corner, schematic with extracted array |
-| step.droop_mv | 150 mV | 126.3 mV at tt, 119.9 mV at ff_hot, 205.7 mV at ss_cold (missed) | step, VIN 1.62 V, schematic with extracted array |
-| step.settle_ns | 150 ns | 131.6 ns at tt, 38.2 ns at ff_hot, not settled at ss_cold (missed) | step, VIN 1.62 V, schematic with extracted array |
+| step.droop_mv | 150 mV | 126.3 mV at tt, 119.9 mV at ff_hot, 205.7 mV at ss_cold (missed); also fails at ss, 85 C, VIN 1.62 V with the routed controller's event-path delay | step, VIN 1.62 V, schematic with extracted array |
+| step.settle_ns | 150 ns | 131.6 ns at tt, 38.2 ns at ff_hot, not settled at ss_cold (missed); met at tt with the controller given 3.0 ns; with a slower event path, as the routed controller's, the step fails 150 ns at some phases of the clock (honest_delays) | step, VIN 1.62 V, schematic with extracted array |
 | step.model_error_mv | 15 mV | 7.4 mV (model 133.8 against 126.3 mV) | step, tt, VIN 1.62 V, model beside schematic with extracted array |
 | learn.droop_ratio | 0.6 | 0.387, 4 table writes | learn, tt, schematic with extracted array |
 | ripple.ripple_mv | 30 mV | 272.3 mV at tt and 311.6 mV at ff_hot (missed); 2.7 mV at ss_cold | ripple, every corner, schematic with extracted array |
 | ripple.cycle_lsb | 4 LSB | 117 and 111 LSB at tt and ff_hot (missed); 3 at ss_cold | ripple, every corner, schematic with extracted array |
 | threshold.uds_in_window | 0.99 | 0.995 of 200 samples | threshold, ss_cold, schematic with mismatch |
-| iq.iq_ua | 200 uA | 146.7 uA | iq, tt, schematic with extracted array |
+| iq.iq_ua | 200 uA | 146.7 uA, analog blocks alone; missed with the controller counted (power_goal) | iq, tt, schematic with extracted array |
 | startup.start_us | 15 us | 7.52 us; 9.36 us at ss_cold | startup, every corner, schematic |
 | logic.failures | 0 | 0 (four listed misses) | logic bench, controller RTL with the model's plant |
 | reset.unknown_outputs | 0 | 0 | reset test, controller RTL in Icarus |
