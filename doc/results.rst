@@ -841,9 +841,10 @@ clocked loop, whose limit cycle and idle ripple (the ripple rows) are far larger
 CPU time
 --------
 
-Wall times in the whole sign-off run of ``.ci/run`` on a clean clone, with up to eight simulations and the flow sharing
-eight cores, so each is above its time on an idle core. They are the times from a run folder's first file to its
-last.
+Wall times in the second whole sign-off run of ``.ci/run`` on a clean clone of the present blocks, whose row figures
+equal the first's (124 min wall, 418 min of user CPU on eight cores), with up to eight simulations and the flow sharing
+eight cores, so each is above its time on an idle core. They are the times from a run folder's first file to its last.
+Each bench's time-out in ``signoff/gotsag.toml`` is at least three times its time here.
 
 .. list-table::
    :header-rows: 1
@@ -853,25 +854,25 @@ last.
      - Measured
    * - step (each corner and VIN), with its block decks and the loop model
      - 4 min
-     - 18.2 to 19.8 min
+     - 16.9 to 19.0 min
    * - learn
      - 8 min
-     - 24.0 min
+     - 21.9 min
    * - ripple (each corner), 3 us
      - 3 min
-     - 16.6 to 19.5 min
+     - 16.7 to 20.2 min
    * - iq
      - 2 min
-     - 8.4 min
+     - 9.4 min
    * - startup (each corner)
      - 1 min
-     - 0.3 to 0.4 min
+     - 0.5 to 0.6 min
    * - threshold (each of 200 samples)
      - 10 s
-     - 9 s
+     - 8 to 17 s
    * - logic, reset and flow
      - 15 min
-     - 1.2, 0.0 and 56 min (flow on two cores)
+     - 1.7, 0.0 and 79.2 min (flow on two cores)
 
 Every whole-circuit deck spends about 50 s expanding the 512 fingers of the extracted pass array before it
 simulates, and the double-tail flash needs finer steps at each strobe. The CPU budget is on the pending list.
