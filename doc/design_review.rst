@@ -382,3 +382,9 @@ redesign on the model's battery, and their covers stand on the pending list unti
      - medium
      - The unit enables and the table are clock-gated and change only when their value changes.
      - pending (``power_goal``)
+   * - 39
+     - The step bench stepped the load at one clock phase with the controller at 3.0 ns, so tt settling printed met
+       and droop at ss, 85 C went unrun.
+     - high
+     - Steps at several clock phases with the routed controller's delays.
+     - pending (``step_bench``)
